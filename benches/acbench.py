@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gbmeasure  # noqa: E402
 from tc_body import environment  # noqa: E402
@@ -38,10 +40,12 @@ rrange range_src range 10k"""
 LOAD = """xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1"""
 
-# The probe's dc 0 closes the loop for the power-up and the operating point.
-TIAN_PROBE = """xdut vdd 0 en range vref og pg geoband_open
+# Each probe's dc 0 closes its loop for the power-up and the operating point.
+TIAN_PROBE = """xdut vdd 0 en range vref og pg vbn vbn_load geoband_vbn_break
 vprobe pg og dc 0 ac 1
-iinj 0 og dc 0 ac 0"""
+iinj 0 og dc 0 ac 0
+vprobe_vbn vbn_load vbn dc 0 ac 0
+iinj_vbn 0 vbn dc 0 ac 0"""
 
 PSRR_ANALYSIS = """save v(vref) v(vdd)
 op
@@ -50,7 +54,7 @@ print vref_op
 ac dec 20 10 100k
 wrdata psrr.dat v(vdd) v(vref)"""
 
-LOOP_ANALYSIS = """save v(vref) v(og) v(pg) i(vprobe)
+LOOP_ANALYSIS = """save v(vref) v(og) v(pg) i(vprobe) v(vbn) v(vbn_load) i(vprobe_vbn)
 op
 let vref_op = v(vref)
 print vref_op
@@ -59,7 +63,15 @@ wrdata tian_v.dat v(og) v(pg) i(vprobe)
 alter vprobe acmag = 0
 alter iinj acmag = 1
 ac dec 40 1 1g
-wrdata tian_i.dat v(og) v(pg) i(vprobe)"""
+wrdata tian_i.dat v(og) v(pg) i(vprobe)
+alter iinj acmag = 0
+alter vprobe_vbn acmag = 1
+ac dec 40 1 1g
+wrdata vbn_v.dat v(vbn) v(vbn_load) i(vprobe_vbn)
+alter vprobe_vbn acmag = 0
+alter iinj_vbn acmag = 1
+ac dec 40 1 1g
+wrdata vbn_i.dat v(vbn) v(vbn_load) i(vprobe_vbn)"""
 
 
 def testbench(bench):
@@ -70,6 +82,138 @@ def testbench(bench):
     else:
         raise BenchError(f"unknown bench {bench!r}, expected psrr or loop")
     return "\n".join(dut + [LOAD])
+
+
+# VBN BREAK
+OPEN_CELL = "geoband_open"
+BREAK_CELL = "geoband_vbn_break"
+BIAS_CELL = "gb_cbias"
+BIAS_PORTS = 8                  # vdd vss en enb pg hold vcp vbn
+BROKEN_NET = "vbn"
+LOAD_NET = "vbn_load"
+COMMENT = re.compile(r"\s\$|;")
+
+
+def code_part(line):
+    return COMMENT.split(line, maxsplit=1)[0]
+
+
+def statements(lines):
+    # Each statement is the list of its physical line indices, continuation lines included.
+    # The first line is a .subckt line, so a continuation always has a statement to join.
+    grouped = []
+    for index, line in enumerate(lines):
+        stripped = code_part(line).strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            grouped[-1].append(index)
+        else:
+            grouped.append([index])
+    return grouped
+
+
+def statement_tokens(lines, statement):
+    tokens = []
+    for position, index in enumerate(statement):
+        text = code_part(lines[index]).strip()
+        tokens += (text[1:] if position else text).split()
+    return tokens
+
+
+def instance_parts(tokens, number):
+    if any(token == "=" or token.startswith("=") or token.endswith("=") for token in tokens):
+        raise BenchError(f"line {number}: a parameter with a loose '=' is not read here")
+    words = [token for token in tokens if "=" not in token]
+    if len(words) < 2:
+        raise BenchError(f"line {number}: instance {tokens[0]} names no cell")
+    return words[1:-1], words[-1]
+
+
+def rename_node(line, continued, old, new):
+    # The instance name and any inline comment are left alone.
+    code = code_part(line)
+    lead = re.match(r"\s*\+" if continued else r"\s*\S+", code).end()
+    pattern = re.compile(rf"(?<!\S){re.escape(old)}(?!\S)", re.I)
+    body, count = pattern.subn(new, code[lead:])
+    return code[:lead] + body + line[len(code):], count
+
+
+def break_net(text):
+    lines = text.split("\n")
+    heads = [index for index, line in enumerate(lines)
+             if re.match(rf"\s*\.subckt\s+{OPEN_CELL}(\s|$)", line, re.I)]
+    if len(heads) != 1:
+        raise BenchError(f"the top level defines {OPEN_CELL} {len(heads)} times, once expected")
+    head = heads[0]
+    finish = None
+    for index in range(head + 1, len(lines)):
+        words = lines[index].split(maxsplit=1)
+        word = words[0].lower() if words else ""
+        if word == ".subckt":
+            raise BenchError(f"line {index + 1}: a subcircuit defined inside {OPEN_CELL}")
+        if word == ".ends":
+            finish = index
+            break
+    if finish is None:
+        raise BenchError(f"{OPEN_CELL} has no .ends")
+
+    block = lines[head:finish]
+    header, *grouped = statements(block)
+    ports = statement_tokens(block, header)[2:]
+    split = next((number for number, token in enumerate(ports)
+                  if "=" in token or token.lower() == "params:"), len(ports))
+    if any(token.lower() in (BROKEN_NET, LOAD_NET) for token in ports[:split]):
+        raise BenchError(f"{BROKEN_NET} or {LOAD_NET} is already a port of {OPEN_CELL}")
+
+    # BIAS INSTANCE
+    elements = []
+    drivers = []
+    for statement in grouped:
+        tokens = statement_tokens(block, statement)
+        number = head + 1 + statement[0]
+        if tokens[0].startswith("."):
+            continue
+        elements.append(statement)
+        if any(token.lower() == LOAD_NET for token in tokens):
+            raise BenchError(f"line {number}: {LOAD_NET} is already a net of {OPEN_CELL}")
+        if tokens[0][0] in "xX":
+            nodes, cell = instance_parts(tokens, number)
+            if cell.lower() == BIAS_CELL:
+                drivers.append((statement, nodes, number))
+    if len(drivers) != 1:
+        raise BenchError(f"{OPEN_CELL} holds {len(drivers)} instances of {BIAS_CELL}, one expected")
+    driver, nodes, number = drivers[0]
+    if len(nodes) != BIAS_PORTS or nodes[-1].lower() != BROKEN_NET:
+        raise BenchError(f"line {number}: the {BIAS_CELL} instance ({' '.join(nodes)}) does not "
+                         f"drive {BROKEN_NET} from its last of {BIAS_PORTS} ports")
+
+    # LOADS
+    loads = 0
+    for statement in elements:
+        if statement is driver:
+            continue
+        for position, index in enumerate(statement):
+            block[index], count = rename_node(block[index], position > 0, BROKEN_NET, LOAD_NET)
+            loads += count
+    if not loads:
+        raise BenchError(f"no load on {BROKEN_NET} in {OPEN_CELL}")
+
+    first = [".subckt", BREAK_CELL, *ports[:split], BROKEN_NET, LOAD_NET, *ports[split:]]
+    body = [line for index, line in enumerate(block) if index not in header]
+    return "\n".join([" ".join(first), *body, f".ends {BREAK_CELL}", ""])
+
+
+def write_break_top(folder, top=TOP):
+    try:
+        text = Path(top).read_text()
+    except OSError as error:
+        raise BenchError(f"{top}: unreadable ({error})") from None
+    path = folder / f"{BREAK_CELL}.spice"
+    path.write_text(f"* Written by benches/acbench.py from {Path(top).name}: {OPEN_CELL} with "
+                    f"{BROKEN_NET} opened between {BIAS_CELL} and its loads as {BREAK_CELL}\n"
+                    f"{text}\n{break_net(text)}")
+    return path
 
 
 # DECKS
@@ -230,19 +374,42 @@ def psrr_figures(folder):
             for name, at in (("psrr_db", 1e3), ("psrr_10k_db", 1e4))]
 
 
+def tian_run(folder, prefix, driver, load, probe):
+    voltage_run = gbmeasure.read_table(folder / f"{prefix}_v.dat")
+    current_run = gbmeasure.read_table(folder / f"{prefix}_i.dat")
+    return gbmeasure.tian_loop_gain(voltage_run, current_run, "frequency", driver, load, probe)
+
+
+def gain_at(frequency, loop_gain, at):
+    # Magnitude and phase are interpolated on log frequency, as the unity-gain frequency is.
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:.6g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise BenchError("loop gain is zero at some frequency")
+    position = math.log10(at)
+    axis = np.log10(frequency)
+    gain_db = np.interp(position, axis, 20 * np.log10(magnitude))
+    phase = np.interp(position, axis, np.unwrap(np.angle(loop_gain)))
+    return 10 ** (gain_db / 20) * complex(math.cos(phase), math.sin(phase))
+
+
+def vbn_loop_gain(folder, unity_hz):
+    frequency, loop_gain = tian_run(folder, "vbn", "v(vbn)", "v(vbn_load)", "i(vprobe_vbn)")
+    return gain_at(frequency, loop_gain, unity_hz)
+
+
 def loop_figures(folder):
-    voltage_run = gbmeasure.read_table(folder / "tian_v.dat")
-    current_run = gbmeasure.read_table(folder / "tian_i.dat")
-    frequency, loop_gain = gbmeasure.tian_loop_gain(voltage_run, current_run, "frequency",
-                                                    "v(og)", "v(pg)", "i(vprobe)")
+    frequency, loop_gain = tian_run(folder, "tian", "v(og)", "v(pg)", "i(vprobe)")
     phase_margin, gain_margin, found, unity_khz = gbmeasure.measure_loop(frequency, loop_gain)
+    vbn_gain = vbn_loop_gain(folder, 1e3 * unity_khz)
     return [("pm_deg", phase_margin), ("gm_db", gain_margin), ("gm_found", found),
-            ("ugf_khz", unity_khz)]
+            ("ugf_khz", unity_khz), ("vbn_loop_gain", abs(vbn_gain))]
 
 
 BENCHES = {
     "psrr": (PSRR_ANALYSIS, psrr_figures, ["psrr.dat"]),
-    "loop": (LOOP_ANALYSIS, loop_figures, ["tian_v.dat", "tian_i.dat"]),
+    "loop": (LOOP_ANALYSIS, loop_figures, ["tian_v.dat", "tian_i.dat", "vbn_v.dat", "vbn_i.dat"]),
 }
 
 
@@ -262,11 +429,11 @@ def number_setting(name):
         raise BenchError(f"{name} is {value!r}, not a number") from None
 
 
-def preamble(header, netlist, vdd, temp, range_value):
+def preamble(header, netlist, vdd, temp, range_value, top=TOP):
     return "\n".join([
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{TOP}"',
+        f'.include "{top}"',
         f".param vdd={vdd} range={range_value}",
         f".temp {temp}",
         ".option num_threads=1",
@@ -294,7 +461,9 @@ def main(argv):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
 
-    text = preamble(header, netlist, vdd, temp, range_value)
+    # The loop bench reads its own copy of the top level, with vbn broken for the second probe.
+    top = write_break_top(folder) if bench == "loop" else TOP
+    text = preamble(header, netlist, vdd, temp, range_value, top)
     vref_op, vref_tran = settle_then_analyse(folder, bench, text, testbench(bench), analysis)
     results = figures(folder)
     gbmeasure.print_figures(results + [("vref_op", vref_op), ("vref_tran", vref_tran)])

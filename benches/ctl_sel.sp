@@ -1,6 +1,6 @@
 * gb_ctl and gb_sel block bench
-.include ../build/xschem/gb_ctl.spice
-.include ../build/xschem/gb_sel.spice
+.include ../build/netlist/gb_ctl.spice
+.include ../build/netlist/gb_sel.spice
 .option num_threads=1
 
 * SUPPLIES

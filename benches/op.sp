@@ -22,7 +22,7 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(nominal) i(vdd) v(xdut.pg) v(xdut.xopen.vcp) v(xdut.xopen.va) v(xdut.xopen.vtop) v(xdut.xopen.xcore.vb) v(xdut.xopen.xcore.ca) v(xdut.xopen.xcore.cb) v(xdut.xopen.xcore.co) v(xdut.xopen.xcore.xota.tail) v(xdut.xopen.xcore.xota.x) v(xdut.xopen.xcore.xota.d2)
+save v(vref) v(vdd) v(nominal) i(vdd) v(xdut.pg) v(xdut.xopen.vcp) v(xdut.xopen.va) v(xdut.xopen.vtop) v(xdut.xopen.vb) v(xdut.xopen.xcore.ca) v(xdut.xopen.xcore.cb) v(xdut.xopen.co) v(xdut.xopen.xcore.xota_tail) v(xdut.xopen.xcore.xota_x) v(xdut.xopen.xcore.xota_d2)
 tran 100n 150u uic
 
 * SETTLED VALUES
@@ -33,14 +33,14 @@ meas tran idd avg i(vdd) from=140u to=150u
 meas tran pg avg v(xdut.pg) from=140u to=150u
 meas tran vcp avg v(xdut.xopen.vcp) from=140u to=150u
 meas tran va avg v(xdut.xopen.va) from=140u to=150u
-meas tran vb avg v(xdut.xopen.xcore.vb) from=140u to=150u
+meas tran vb avg v(xdut.xopen.vb) from=140u to=150u
 meas tran vtop avg v(xdut.xopen.vtop) from=140u to=150u
 meas tran ca avg v(xdut.xopen.xcore.ca) from=140u to=150u
 meas tran cb avg v(xdut.xopen.xcore.cb) from=140u to=150u
-meas tran co avg v(xdut.xopen.xcore.co) from=140u to=150u
-meas tran tail avg v(xdut.xopen.xcore.xota.tail) from=140u to=150u
-meas tran x avg v(xdut.xopen.xcore.xota.x) from=140u to=150u
-meas tran d2 avg v(xdut.xopen.xcore.xota.d2) from=140u to=150u
+meas tran co avg v(xdut.xopen.co) from=140u to=150u
+meas tran tail avg v(xdut.xopen.xcore.xota_tail) from=140u to=150u
+meas tran x avg v(xdut.xopen.xcore.xota_x) from=140u to=150u
+meas tran d2 avg v(xdut.xopen.xcore.xota_d2) from=140u to=150u
 
 * FIGURES
 let vref_err_pct = (vref/nominal - 1)*100

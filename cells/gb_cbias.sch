@@ -12,7 +12,9 @@ T {sink for the cascode bias} 440 100 0 0 0.25 0.25 {}
 T {vcp diode, W0.5 L10
 Narrow to put vcp one large VSG below VDD,
 which leaves the cascodes their headroom.} 480 -150 0 0 0.25 0.25 {}
-T {park vbn and vcp at VSS while EN is low} 660 160 0 0 0.25 0.25 {}
+T {vbn to VSS while EN is low; vcp to VSS while hold is high
+(EN low, or the start-up parked), so the cascodes are fully on
+during the kick and never block the mirror} 660 160 0 0 0.25 0.25 {}
 T {nrd and nrs hold the model default of 0.14/W, because the
 symbol default of 0.29/W would add diffusion resistance.} 0 220 0 0 0.25 0.25 {}
 N 120 -280 420 -280 {lab=vdd}
@@ -36,6 +38,7 @@ C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -300 -210 0 0 {name=p4 lab=enb}
 C {devices/ipin.sym} -300 -180 0 0 {name=p5 lab=pg}
+C {devices/ipin.sym} -300 -90 0 0 {name=p8 lab=hold}
 C {devices/opin.sym} -300 -150 0 0 {name=p6 lab=vcp}
 C {devices/opin.sym} -300 -120 0 0 {name=p7 lab=vbn}
 C {devices/lab_pin.sym} 270 -280 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -149,7 +152,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 30 0 1 {name=l16 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 880 60 0 0 {name=l17 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l17 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -170 0 0 {name=MBS
 W=1
@@ -170,3 +173,24 @@ C {devices/lab_pin.sym} 380 -170 0 0 {name=l90 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l91 sig_type=std_logic lab=vdd}
 T {cuts the vcp diode while EN is low,
 because vcp is then parked at VSS} 450 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -170 0 0 {name=MBN1
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.14/0.5'"
+nrs="'0.14/0.5'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l92 sig_type=std_logic lab=sv}
+C {devices/lab_pin.sym} 580 -170 0 0 {name=l93 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -140 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {holds sv at VSS while EN is low, so no node floats} 560 -270 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 420 -140 0 1 {name=l96 sig_type=std_logic lab=sv}

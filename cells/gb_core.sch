@@ -10,6 +10,8 @@ Low overdrive for headroom at ss -20 C.
 300 um2 for 0.2 % per leg.} 600 -490 0 0 0.25 0.25 {}
 T {cascodes, W20 L1} 800 -210 0 0 0.25 0.25 {}
 T {parks pg at VDD while EN is low} 940 -430 0 0 0.25 0.25 {}
+T {vtop and vtap to VSS while EN is low, W1 L0.5
+so an EN-low pulse of any length leaves no charge on the string} 1160 -230 0 0 0.25 0.25 {}
 T {Q1, 1x} 30 150 0 0 0.25 0.25 {}
 T {Q2, 8 separate units (1:8)} 470 250 0 0 0.25 0.25 {}
 T {resistor unit res_xhigh_po_1p41 L=13.5, about 20 kOhm
@@ -17,7 +19,6 @@ R1A and R1B 107 units (2.14 MOhm), R2 10 units.
 R1/R2 = 10.7 for a low TC with and without the body TC.} 20 320 0 0 0.25 0.25 {}
 T {R3A 26 and R3B 52 units
 0.9 V at vtop, 0.6 V at vtap} 1080 100 0 0 0.25 0.25 {}
-T {estimated wire loads, not designed parts} 1260 60 0 0 0.25 0.25 {}
 T {Each string and Q2 is one vector instance that netlists as separate units.
 Units made with m= would share one mismatch draw.} 20 400 0 0 0.25 0.25 {}
 T {nrd and nrs hold the model default of 0.14/W, because the
@@ -29,7 +30,7 @@ N 720 -360 720 -330 {lab=vdd}
 N 1020 -360 1020 -330 {lab=vdd}
 N 120 -270 120 -230 {lab=cA}
 N 420 -270 420 -230 {lab=cB}
-N 720 -270 720 -230 {lab=cO}
+N 720 -270 720 -230 {lab=co}
 N 120 -170 120 -130 {lab=va}
 N 420 -170 420 -130 {lab=vb}
 N 720 -170 720 -130 {lab=vtop}
@@ -46,6 +47,9 @@ C {devices/ipin.sym} -420 -30 0 0 {name=p10 lab=vbn}
 C {devices/opin.sym} -420 0 0 0 {name=p11 lab=va}
 C {devices/opin.sym} -420 30 0 0 {name=p12 lab=vtop}
 C {devices/opin.sym} -420 60 0 0 {name=p13 lab=vtap}
+C {devices/opin.sym} -420 90 0 0 {name=p14 lab=vb}
+C {devices/opin.sym} -420 120 0 0 {name=p15 lab=e2}
+C {devices/opin.sym} -420 150 0 0 {name=p16 lab=co}
 C {gb_ota.sym} 400 -560 0 0 {name=XOTA}
 C {devices/lab_pin.sym} 400 -660 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 570 -360 0 1 {name=l9 sig_type=std_logic lab=vdd}
@@ -160,7 +164,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -250 0 1 {name=l29 sig_type=std_logic lab=cO}
+C {devices/lab_pin.sym} 720 -250 0 1 {name=l29 sig_type=std_logic lab=co}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l30 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l31 sig_type=std_logic lab=vtop}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l32 sig_type=std_logic lab=vdd}
@@ -238,18 +242,41 @@ mult=1}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l55 sig_type=std_logic lab=vtap,R3B_[1..51]}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l56 sig_type=std_logic lab=R3B_[1..51],vss}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1220 -300 0 0 {name=CWPG
-m=1
-value=50f}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l58 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1300 0 0 0 {name=CWVA
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l60 sig_type=std_logic lab=va}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1420 0 0 0 {name=CWVB
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l62 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=MVT
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l70 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 1180 -120 0 0 {name=l71 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -120 0 0 {name=MVP
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -150 0 1 {name=l74 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1340 -120 0 0 {name=l75 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1380 -120 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -90 0 1 {name=l77 sig_type=std_logic lab=vss}

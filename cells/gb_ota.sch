@@ -11,6 +11,13 @@ T {input pair
 W/L 10 stays in weak inversion with tail headroom
 at 85 C. 160 um2 for about 0.27 mV offset.} -340 20 0 0 0.25 0.25 {}
 T {tail, 1:1 copy of the vbn diode} 240 190 0 0 0.25 0.25 {}
+T {tail switch, W4 L0.5, a few mV at the tail current
+Opens the tail while parked, so the first stage
+draws nothing and x stays where the park switch puts it.} -60 320 0 0 0.25 0.25 {}
+T {M6 source switch, W4 L0.5, under 10 mV at 1.5x the vbn current
+Opens M6 while parked: x sits at pg through the park switch,
+so CC starts shorted and x starts at its operating level,
+while M6 cannot fight the start-up's pull on pg.} 560 -380 0 0 0.25 0.25 {}
 T {second stage
 Same current density as the mirror,
 gm6 above 3 gm1 for the Miller zero.} 460 -240 0 0 0.25 0.25 {}
@@ -20,17 +27,17 @@ Opens the sink while parked to avoid
 fighting the start-up pull on pg.} 600 150 0 0 0.25 0.25 {}
 T {nulling resistor, about 0.44 MOhm, three times 1/gm6
 so its zero sits in the left half-plane near the UGF
-Miller cap, about 8.7 pF, UGF 60 to 70 kHz} 740 -240 0 0 0.25 0.25 {}
+Miller cap, about 8.7 pF, UGF 60 to 70 kHz,
+nine 22 um units in parallel (a MiM plate is at most 40 um)} 740 -240 0 0 0.25 0.25 {}
 T {park switch
 x is shorted to out while parked. The first
 stage then starts at the turn-on voltage of M6
 rather than at a rail.} 920 130 0 0 0.25 0.25 {}
 T {nrd and nrs hold the model default of 0.14/W, because the
 symbol default of 0.29/W would add diffusion resistance.} 0 290 0 0 0.25 0.25 {}
-N 120 -160 520 -160 {lab=vdd}
+N 120 -160 400 -160 {lab=vdd}
 N 120 -160 120 -130 {lab=vdd}
 N 280 -160 280 -130 {lab=vdd}
-N 520 -160 520 -130 {lab=vdd}
 N 160 -100 240 -100 {lab=d2}
 N 200 -100 200 -40 {lab=d2}
 N 200 -40 280 -40 {lab=d2}
@@ -40,7 +47,6 @@ N 120 80 120 110 {lab=tail}
 N 280 80 280 110 {lab=tail}
 N 120 110 280 110 {lab=tail}
 N 200 110 200 140 {lab=tail}
-N 200 200 200 240 {lab=vss}
 N 520 200 520 240 {lab=vss}
 N 200 240 520 240 {lab=vss}
 N 520 -70 520 20 {lab=out}
@@ -143,6 +149,26 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 160 170 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 200 170 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 200 0 1 {name=l33 sig_type=std_logic lab=t5}
+C {sky130_fd_pr/nfet_01v8.sym} 180 370 0 0 {name=M5S
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.14/4'"
+nrs="'0.14/4'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 340 0 1 {name=l34 sig_type=std_logic lab=t5}
+C {devices/lab_pin.sym} 160 370 0 0 {name=l35 sig_type=std_logic lab=parkb}
+C {devices/lab_pin.sym} 200 370 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 400 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M6
 W=15
 L=10
@@ -160,6 +186,26 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l13 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l38 sig_type=std_logic lab=s6}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -280 0 0 {name=M6S
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.14/4'"
+nrs="'0.14/4'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -310 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 -280 0 0 {name=l40 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 680 -280 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -250 0 1 {name=l42 sig_type=std_logic lab=s6}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l15 sig_type=std_logic lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 500 50 0 0 {name=M7
 W=6
@@ -206,9 +252,9 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -40 0 0 {name=l23 sig_type=std_logic lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 20 2 0 {name=CC
 model=cap_mim_m3_1
-W=66
-L=66
-MF=1
+W=22
+L=22
+MF=9
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 50 0 1 {name=l24 sig_type=std_logic lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -100 0 0 {name=MPP

@@ -34,17 +34,16 @@ def save(plot, name):
 
 # VREF AGAINST TEMPERATURE
 def vref_temperature():
-    plot, axes = figure()
-    for corner in CORNERS:
-        for setting in ("0", "1"):
+    plot = plt.figure(figsize=(6, 3.2), dpi=100)
+    for panel, setting in enumerate(("0", "1")):
+        axes = plot.add_subplot(1, 2, panel + 1)
+        for corner in CORNERS:
             _, data = table(RUN / "tc" / f"{corner}_range_{setting}" / "tc.dat")
-            nominal = 0.6 if setting == "0" else 0.9
-            axes.plot(data[:, 0], 100 * (data[:, 1] / nominal - 1), marker=".",
-                      label=f"{corner}, {nominal} V")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF error (%)")
-    axes.legend(fontsize=6)
-    axes.grid(True, linewidth=0.3)
+            axes.plot(data[:, 0], 1000 * data[:, 1], marker=".", label=corner)
+        axes.set_xlabel("temperature (C)")
+        axes.set_ylabel("VREF (mV), RANGE " + ("low" if setting == "0" else "high"))
+        axes.legend(fontsize=6)
+        axes.grid(True, linewidth=0.3)
     save(plot, "vref_temperature.png")
 
 
@@ -58,6 +57,7 @@ def startup():
     axes.set_ylabel("VREF (V), RANGE high")
     axes.axvline(10, color="grey", linewidth=0.5)
     axes.axvline(100, color="grey", linewidth=0.5)
+    axes.axvline(181, color="grey", linewidth=0.5)
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     save(plot, "startup.png")

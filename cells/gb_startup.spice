@@ -1,0 +1,118 @@
+* gb_startup: start-up of the geoband core, a hand-written subcircuit.
+*
+* While armed (park high) the kick pulls pg down with a level: MKN2 sinks a
+* copy of a small reference current and MKD, a diode-connected pfet of the
+* mirror's kind, turns it into a gate voltage, so the mirror settles at a
+* multiple of the pull (pull_iop) instead of integrating on the pg node.
+* The release is decided on the drop across R2 (vb - e2), which is zero with
+* no current and in the diodes-off band and PTAT at the operating point: the
+* comparator's built-in offset releases at about 0.65 Iop. The release is
+* latched, and re-armed only by EN low or by the zero-current flag z.
+* Once released every branch is off but the z flag's leakage.
+*
+* Ports: vdd vss, enb (EN inverted), pg (mirror gate), vb e2 (the two ends
+* of R2), va (Q1 emitter), vtop (top of the output string), park parkb
+* (armed and its inverse, to the OTA and core), hold (vcp to VSS while armed).
+*
+* nrd and nrs hold the model default of 0.14/W; junction areas are W x 0.29 um.
+
+.subckt gb_startup vdd vss enb pg vb e2 va vtop park parkb hold
+
+* KICK REFERENCE, on only while armed and enabled
+* About 0.7 uA at tt through 240 um of xhigh_po into the nfet diode MKN1.
+* Both ends of the resistor are held at VSS when off: a floating xhigh_po
+* end lets nkd float up and lock pg at VSS.
+XMKE1 ke1 enb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMKE2 ke2 parkb ke1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XRKI ke2 nkd vss sky130_fd_pr__res_xhigh_po_0p35 L=240
+* diode W4 L4: long L so that the pull copies track it
+XMKN1 nkd nkd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+XMKNO1 nkd parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMKNO2 nkd enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMKEO1 ke2 parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMKEO2 ke2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* PULL AND KICK DIODE
+* MKN2 W1.45 L8 is about 1/3 of MKN1's W/L (0.12 uA at tt). MKD W3 L10 is
+* a tenth of a mirror leg (W30 L10); with the narrow-width effect the real
+* ratio is about 8, so the mirror settles near 1.0 Iop at tt and ss_cold
+* and 1.6 Iop at ff_hot (pull_iop).
+XMKN2 pg nkd vss vss sky130_fd_pr__nfet_01v8 W=1.45 L=8 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
+XMKD pg pg kds vdd sky130_fd_pr__pfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.047 nrs=0.047 sa=0 sb=0 sd=0
+XMKDS kds parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+
+* FAST PULL, while the mirror is under about 0.06 Iop
+* MFP copies the diode current (W3 L10 like MKD) against about 3.6 nA from
+* three W0.5 L20 nfets in series on nkd. While the copy is below that, f is
+* low, fb high, and MKF (same as MKN1) adds a strong pull, so a cold start
+* takes microseconds instead of charging pg with the level pull alone.
+XMFPS fps parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMFP f pg fps vdd sky130_fd_pr__pfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.047 nrs=0.047 sa=0 sb=0 sd=0
+XMFN1 f nkd fn1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMFN2 fn1 nkd fn2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMFN3 fn2 nkd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMFE f enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMFIP fb f vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMFIN fb f vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMKF pg nkd kf vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+XMKFS kf fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+
+* CASCODE HOLD: hold = park, so vcp sits at VSS for the whole kick
+XMHA1 hold parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMHB1 hold parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* RELEASE COMPARATOR, the R2 drop against the pair's built-in offset
+* MC1 W6 against MC2A+MC2B W8, all L4 lvt: at equal currents vb must sit
+* about 10 mV (PTAT) above e2, 0.65 Iop of the R2 drop, before o falls.
+* lvt so that the pair still works with e2 near 0.3 V when cold. The tail
+* MCT (as MKN1) and the load MCLD/MCL (MKN3 W2, half the tail) run only
+* while armed, because nkd is at VSS once released.
+XMCT ct nkd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+XMKN3 pld nkd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+XMCLD pld pld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+XMCL o pld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+XMC1 o vb ct vss sky130_fd_pr__nfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0
+XMC2A vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+XMC2B vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+* o held high once released, so the comparator cannot act again
+XMCO o park vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* ZERO-CURRENT FLAG z, re-arms the start-up
+* Released: three W0.5 L20 pfets in series on vtop (off while vtop is at its
+* level) against MZN, an lvt W4 L1 that va turns on. With no current va and
+* vtop fall to VSS, MZN lets go and the pfets pull z high. While armed, MZS
+* is open and MZK (a W0.5 L4 copy of the comparator load) holds z high.
+* Never use W0.42 with L20: the kit's model has a negative output
+* conductance there at ss.
+XMZS z park zu0 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMZU1 zu0 vtop zu1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMZU2 zu1 vtop zu2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMZU3 zu2 vtop vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMZK z pld vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMZN z va vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+
+* LATCH, minimum logic (pfets W1 L0.5, nfets W0.5 L0.5)
+* relg = NOR3(o, enb, z): high when the comparator decides, enabled, current on
+* q = NOR2(relg, qb), qb = NOR3(enb, z, q): q set by relg, cleared by EN low or z
+* parkb = not q, park = not parkb
+XMRA1 ra1 o vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMRA2 ra2 enb ra1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMRA3 relg z ra2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMRB1 relg o vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMRB2 relg enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMRB3 relg z vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMQA1 qa1 relg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMQA2 q qb qa1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMQB1 q relg vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMQB2 q qb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMSA1 sa1 enb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMSA2 sa2 z sa1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMSA3 qb q sa2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMSB1 qb enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMSB2 qb z vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMSB3 qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMI1P parkb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMI1N parkb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMI2P park parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMI2N park parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+.ends
