@@ -20,7 +20,6 @@ symbol default of 0.29/W would add diffusion resistance.} 0 220 0 0 0.25 0.25 {}
 N 120 -280 420 -280 {lab=vdd}
 N 120 -280 120 -250 {lab=vdd}
 N 420 -280 420 -200 {lab=vdd}
-N 420 -140 420 -130 {lab=sv}
 N 120 -190 120 -130 {lab=sb}
 N 120 -70 120 30 {lab=vbn}
 N 80 0 80 60 {lab=vbn}
@@ -193,4 +192,26 @@ C {devices/lab_pin.sym} 580 -170 0 0 {name=l93 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -140 0 1 {name=l95 sig_type=std_logic lab=vss}
 T {holds sv at VSS while EN is low, so no node floats} 560 -270 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 420 -140 0 1 {name=l96 sig_type=std_logic lab=sv}
+C {devices/lab_pin.sym} 420 -140 0 1 {name=l96 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l97 sig_type=std_logic lab=sv}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -170 0 0 {name=MBH
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=l98 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 780 -170 0 0 {name=l99 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -140 0 1 {name=l101 sig_type=std_logic lab=sv}
+T {also cuts it while hold pulls vcp to VSS,
+to avoid a current through MB4 into MBP2} 760 -260 0 0 0.25 0.25 {}

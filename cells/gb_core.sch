@@ -12,6 +12,9 @@ T {cascodes, W20 L1} 800 -210 0 0 0.25 0.25 {}
 T {parks pg at VDD while EN is low} 940 -430 0 0 0.25 0.25 {}
 T {vtop and vtap to VSS while EN is low, W1 L0.5
 so an EN-low pulse of any length leaves no charge on the string} 1160 -230 0 0 0.25 0.25 {}
+T {va, vb and e2 to VSS while EN is low, W0.5 L0.5
+so every EN start begins from the same state and the
+res_xhigh_po strings never hang on their own} 1500 -230 0 0 0.25 0.25 {}
 T {Q1, 1x} 30 150 0 0 0.25 0.25 {}
 T {Q2, 8 separate units (1:8)} 470 250 0 0 0.25 0.25 {}
 T {resistor unit res_xhigh_po_1p41 L=13.5, about 20 kOhm
@@ -280,3 +283,60 @@ C {devices/lab_pin.sym} 1380 -150 0 1 {name=l74 sig_type=std_logic lab=vtap}
 C {devices/lab_pin.sym} 1340 -120 0 0 {name=l75 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1380 -120 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -90 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -120 0 0 {name=MVA
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.14/0.5'"
+nrs="'0.14/0.5'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 -150 0 1 {name=l200 sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 1500 -120 0 0 {name=l201 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1540 -120 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 -90 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -120 0 0 {name=MVB
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.14/0.5'"
+nrs="'0.14/0.5'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -150 0 1 {name=l204 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1660 -120 0 0 {name=l205 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1700 -120 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 -90 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -120 0 0 {name=MVE
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.14/0.5'"
+nrs="'0.14/0.5'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 -150 0 1 {name=l208 sig_type=std_logic lab=e2}
+C {devices/lab_pin.sym} 1820 -120 0 0 {name=l209 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1860 -120 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 -90 0 1 {name=l211 sig_type=std_logic lab=vss}

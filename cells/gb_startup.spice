@@ -10,13 +10,13 @@
 * latched, and re-armed only by EN low or by the zero-current flag z.
 * Once released every branch is off but the z flag's leakage.
 *
-* Ports: vdd vss, enb (EN inverted), pg (mirror gate), vb e2 (the two ends
+* Ports: vdd vss, en enb (enable and its inverse), pg (mirror gate), vb e2 (the two ends
 * of R2), va (Q1 emitter), vtop (top of the output string), park parkb
 * (armed and its inverse, to the OTA and core), hold (vcp to VSS while armed).
 *
 * nrd and nrs hold the model default of 0.14/W; junction areas are W x 0.29 um.
 
-.subckt gb_startup vdd vss enb pg vb e2 va vtop park parkb hold
+.subckt gb_startup vdd vss en enb pg vb e2 va vtop park parkb hold
 
 * KICK REFERENCE, on only while armed and enabled
 * About 0.7 uA at tt through 240 um of xhigh_po into the nfet diode MKN1.
@@ -74,8 +74,9 @@ XMCL o pld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMC1 o vb ct vss sky130_fd_pr__nfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0
 XMC2A vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 XMC2B vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
-* o held high once released, so the comparator cannot act again
+* o held high once released, so the comparator cannot act again, and with EN low
 XMCO o park vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMCE o en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * ZERO-CURRENT FLAG z, re-arms the start-up
 * Released: three W0.5 L20 pfets in series on vtop (off while vtop is at its
@@ -90,6 +91,8 @@ XMZU2 zu1 vtop zu2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145
 XMZU3 zu2 vtop vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMZK z pld vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMZN z va vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
+* z high with EN low, so no latch input floats
+XMZE z en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * LATCH, minimum logic (pfets W1 L0.5, nfets W0.5 L0.5)
 * relg = NOR3(o, enb, z): high when the comparator decides, enabled, current on

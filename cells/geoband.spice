@@ -7,7 +7,7 @@
 xctl vdd vss en range en_i enb rng rngb gb_ctl
 xcore vdd vss en_i enb park parkb pg og vcp vbn va vtop vtap vb e2 co gb_core
 xbias vdd vss en_i enb pg hold vcp vbn gb_cbias
-xstart vdd vss enb pg vb e2 va vtop park parkb hold gb_startup
+xstart vdd vss en_i enb pg vb e2 va vtop park parkb hold gb_startup
 xsel vdd vss vtop vtap rng rngb vref gb_sel
 .ends geoband_open
 

@@ -467,7 +467,8 @@ set pfets [concat {{m6 pfet 15 10 s6 x og}} $park_pfets {{mpg pfet 1 0.5 vdd en 
 set cursor [stack $block_x $cursor [list [list $pfets 0]]]
 
 set nfets [concat {{m5 nfet 4 8 t5 vbn tail} {m7 nfet 6 8 s7 vbn og}} $park_nfets \
-    {{mvt nfet 1 0.5 vss enb vtop} {mvp nfet 1 0.5 vss enb vtap}}]
+    {{mvt nfet 1 0.5 vss enb vtop} {mvp nfet 1 0.5 vss enb vtap}
+     {mva nfet 0.5 0.5 vss enb va} {mvb nfet 0.5 0.5 vss enb vb} {mve nfet 0.5 0.5 vss enb e2}}]
 set cursor [stack $block_x $cursor [list [list $nfets 0]]]
 
 # MILLER CAPACITOR AND NULLING RESISTOR

@@ -42,15 +42,15 @@ Runs: `signoff run signoff/geoband.toml` (from `.ci/run` on a clean clone) for V
 ## Fresh machine
 
 ```
-make netlist
+make sim
 make check
 ```
 
-`make check` runs the unit tests and `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs pytest and NumPy and then calls `make check`. `make sim` prints VREF and the supply current at tt in both ranges.
+`make sim` builds the netlists and the core's layout, then prints VREF and the supply current at tt in both ranges. `make check` runs the unit tests and `signoff run` on each configuration in signoff/ (the whole reference in signoff/geoband.toml, the drawn core alone in signoff/gb_core.toml). CI runs `.ci/run`, which installs pytest and NumPy and then calls `make check`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Python 3 with NumPy, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` prints its verdict on the last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice 45, xschem, Magic, netgen and KLayout, Python 3 with NumPy, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` prints its verdict on the last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Bench times
 
