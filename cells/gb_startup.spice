@@ -33,10 +33,10 @@ XMKEO1 ke2 parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.
 XMKEO2 ke2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * PULL AND KICK DIODE
-* MKN2 W1.45 L8 is about 1/3 of MKN1's W/L (0.12 uA at tt). MKD W3 L10 is
-* a tenth of a mirror leg (W30 L10); with the narrow-width effect the real
-* ratio is about 8, so the mirror settles near 1.0 Iop at tt and ss_cold
-* and 1.6 Iop at ff_hot (pull_iop).
+* MKN2 W1.45 L8 is 0.18 of MKN1's W/L (0.12 uA at tt). MKD W3 L10 is a
+* tenth of a mirror leg (W30 L10) as drawn, about a sixth in current with
+* the narrow-width effect, so the kick alone would settle the mirror near
+* 1.0 Iop at ss_cold, 1.4 at tt and 1.8 at ff_hot (pull_iop).
 XMKN2 pg nkd vss vss sky130_fd_pr__nfet_01v8 W=1.45 L=8 nf=1 ad=0.42 as=0.42 pd=3.48 ps=3.48 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
 XMKD pg pg kds vdd sky130_fd_pr__pfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.047 nrs=0.047 sa=0 sb=0 sd=0
 XMKDS kds parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
@@ -62,16 +62,17 @@ XMHA1 hold parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 
 XMHB1 hold parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * RELEASE COMPARATOR, the R2 drop against the pair's built-in offset
-* MC1 W6 against MC2A+MC2B W8, all L4 lvt: at equal currents vb must sit
-* about 10 mV (PTAT) above e2, 0.65 Iop of the R2 drop, before o falls.
-* lvt so that the pair still works with e2 near 0.3 V when cold. The tail
+* MC1 W5.5 against MC2A+MC2B W8, all L4 lvt: at equal currents vb must sit
+* about 13 mV (PTAT) above e2 before o falls, and with the kick still rising
+* the release lands at 0.6 to 0.7 Iop. lvt so that the tail keeps some
+* headroom with e2 near 0.4 V when hot. The tail
 * MCT (as MKN1) and the load MCLD/MCL (MKN3 W2, half the tail) run only
 * while armed, because nkd is at VSS once released.
 XMCT ct nkd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 XMKN3 pld nkd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
 XMCLD pld pld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
 XMCL o pld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
-XMC1 o vb ct vss sky130_fd_pr__nfet_01v8_lvt W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0
+XMC1 o vb ct vss sky130_fd_pr__nfet_01v8_lvt W=5.5 L=4 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.025 nrs=0.025 sa=0 sb=0 sd=0
 XMC2A vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 XMC2B vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 * o held high once released, so the comparator cannot act again, and with EN low
