@@ -103,13 +103,13 @@ clean:
 # No wall-clock limit is set, because each bench's own minutes bound its runs.
 SWEEPS := sweeps/sweeps.toml
 CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_rc,ff_hot_high_rc
-CROSSING_BENCHES := op,startup,loop,pd,psrr,dip,tc_body
+CROSSING_BENCHES := op,startup,start_x0,loop,pd,psrr,dip,tc_body
 SWEEP_JOBS := 3
 comma := ,
 
 .PHONY: crossings mismatch ramp1ms
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@status=0; \
 	$(SIGNOFF) sim $(SWEEPS) $(subst $(comma), ,$(CROSSING_BENCHES)) \
@@ -119,7 +119,7 @@ crossings: netlist
 	  --config $(SWEEPS) --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) || status=1; \
 	exit $$status
 
-mismatch: netlist
+mismatch: netlist layout
 	@mkdir -p build/mismatch
 	@status=0; \
 	$(SIGNOFF) sim signoff/geoband.toml op --corner tt --samples 300 \
@@ -128,7 +128,7 @@ mismatch: netlist
 	  --bench op --corner tt --samples 300 || status=1; \
 	exit $$status
 
-ramp1ms: netlist
+ramp1ms: netlist layout
 	@mkdir -p build/ramp1ms
 	@status=0; \
 	$(SIGNOFF) sim $(SWEEPS) ramp1ms --corner tt,ss_cold,ff_hot --samples 0 \

@@ -25,10 +25,10 @@ T {sink, 1.5x the vbn current} 580 70 0 0 0.25 0.25 {}
 T {sink switch
 Opens the sink while parked to avoid
 fighting the start-up pull on pg.} 600 150 0 0 0.25 0.25 {}
-T {nulling resistor, about 0.44 MOhm, three times 1/gm6
+T {nulling resistor, about 0.42 MOhm (L57), near three times 1/gm6
 so its zero sits in the left half-plane near the UGF
-Miller cap, about 8.7 pF, UGF 60 to 70 kHz,
-nine 22 um units in parallel (a MiM plate is at most 40 um)} 740 -240 0 0 0.25 0.25 {}
+Miller cap, about 8.7 pF, UGF near 57 kHz at ss_cold and ff_hot,
+nine 22 um units in parallel (the kit generator draws at most 30 um)} 740 -240 0 0 0.25 0.25 {}
 T {park switch
 x is shorted to out while parked. The first
 stage then starts at the turn-on voltage of M6
@@ -243,7 +243,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 480 170 0 0 {name=l19 sig_type=std_logic lab=parkb}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -100 0 0 {name=RZ
-L=60
+L=57
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

@@ -141,7 +141,7 @@ VREF with RANGE high: supply ramp from 0 to 10 us with EN high, EN low at 80 us,
 Known limits of this cut
 ------------------------
 
-- VREF overshoots after start-up at tt and ff_hot and after supply dips. The causes are in doc/notes/release_overshoot.rst.
-- One of 30 mismatch seeds at ss_cold stays parked with RANGE low (doc/notes/cold_release_threshold.rst).
+- VREF overshoots after start-up at tt and ff_hot and after supply dips. The causes are in doc/notes/first_cut/release_overshoot.rst.
+- One of 30 mismatch seeds at ss_cold stays parked with RANGE low (doc/notes/first_cut/cold_release_threshold.rst).
 - The real-number model, the layout and the extracted runs are not built.
 - signoff/pending lists every row that is still open, with its figure.

@@ -520,15 +520,15 @@ to_spine og $y_og [expr {$mim_x - 2.5}]
 via2 [expr {$mim_x - 0.5}] $y_cz
 to_spine cz $y_cz [expr {$mim_x - 0.5}]
 
-gen rz res_xhigh_po_0p35 [expr {$mim_x - 5.0}] [expr {$mim_y + 2.0}] w 0.35 l 60 guard 0
+gen rz res_xhigh_po_0p35 [expr {$mim_x - 5.0}] [expr {$mim_y + 2.0}] w 0.35 l 57 guard 0
 lassign [bbox rz] x1 y1 x2 y2
 set xr [expr {($x1 + $x2) / 2.0}]
 set yr [expr {($y1 + $y2) / 2.0}]
-set y_x [free_y [expr {$yr + 31.0}] [list $y_og $y_cz]]
-rect metal1 [expr {$xr - 0.125}] [expr {$yr + 30.5}] [expr {$xr + 0.125}] $y_x
+set y_x [free_y [expr {$yr + 29.5}] [list $y_og $y_cz]]
+rect metal1 [expr {$xr - 0.125}] [expr {$yr + 29.0}] [expr {$xr + 0.125}] $y_x
 via1 $xr $y_x
 to_spine x $y_x $xr
-rect metal1 [expr {$xr - 0.125}] $y_cz [expr {$xr + 0.125}] [expr {$yr - 30.5}]
+rect metal1 [expr {$xr - 0.125}] $y_cz [expr {$xr + 0.125}] [expr {$yr - 29.0}]
 via1 $xr $y_cz
 
 # PNP ARRAY

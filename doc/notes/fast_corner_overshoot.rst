@@ -28,9 +28,17 @@ Attempts, each a startup run at ff_hot with RANGE low (schematic start-up, ramp,
      - 0.72
      - 2.84, 6.40, 6.90
      - worse, dropped
+   * - kick diode left on pg for about 5 us after release (MKDS gate slowed by a W0.5 L20 pull-up)
+     - 0.68
+     - 3.09, 6.80, 7.36
+     - no gain, dropped
+   * - comparator offset raised (MC1 W5.5 in place of W6)
+     - 0.71
+     - 2.82, 5.92, 6.54
+     - best so far, kept; the release stays between 0.59 and 0.71 Iop at ss_cold and ff_hot
    * - loop retuned (RZ 62 to 68 um, CC 73 to 80 um equivalent)
      - unchanged
      - no clear gain
      - phase margin at ff_hot up to 70.7 deg, but the gain margin at ss_cold fell under 10 dB; dropped
 
-Every change that lowers the release current raises the overshoot, so the error at release, not the release point, sets it. What is left to try is a slower hand-over: the OTA's tail brought up over a few microseconds after release while the kick diode still holds pg, so that the first stage cannot slew ahead of va and vb. ramp_peak, en_peak and pulse_peak stay in signoff/pending at ff_hot with their figures.
+Every change that lowers the release current raises the overshoot, so the error at release, not the release point, sets it. What is left to try is a slower hand-over: the OTA's tail brought up over a few microseconds after release, so that the first stage cannot slew ahead of va and vb. That changes the drawn OTA. ramp_peak, en_peak and pulse_peak stay in signoff/pending at ff_hot with their figures.
