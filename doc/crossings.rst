@@ -80,4 +80,35 @@ benches/ramp1ms.sp is the startup bench's circuit with the supply ramped from 0 
 Results
 -------
 
-No run of the three targets on the current circuit is recorded yet.
+Runs on commit 1d620e8, in a clean clone, with gb_core extracted. That commit differs from the one CI judged last (7503a56) only in the op bench's step limit, 100 ns there and 50 ns now (doc/notes/string_runaway_in_a_seed.rst). The tables list the misses; every other row judged at a crossing is met. The full tables are what ``make crossings`` and ``make ramp1ms`` print.
+
+``make crossings`` printed 326 figures met, 84 missed and 250 without a row, with no failed run. The worst miss of each row at each crossing, and the range (0 low, 1 high) where it falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - rows missed (worst figure, range)
+   * - ss_hot
+     - ramp_peak 2.82 % (0), en_peak 5.39 % (0), pulse_peak 5.67 % (0), x0_peak 78.7 % (1), dip09_peak 18.1 % (0), dip12_peak 1.55 % (1), dip13_peak 1.05 % (1), dip_mirror_peak 1.48 (1), vbn_loop_gain 0.265 (1), hr_tail 45.3 mV (both)
+   * - ff_hot_low_supply
+     - ramp_peak 4.78 % (0), en_peak 8.69 % (0), pulse_peak 9.65 % (0), x0_peak 78.5 % (1), dip09_peak 23.0 % (0), dip_mirror_peak 1.57 (1), pm 54.6 deg (0), vbn_loop_gain 0.302 (1)
+   * - ff_cold
+     - ramp_peak 2.43 % (0), release_en -0.12 (0), release_ramp -0.17 (1), x0_peak 121.6 % (1), dip09_peak 1.44 % (0), dip12_peak 9.28 % (1), dip13_peak 4.11 % (0), dip_mirror_peak 1.85 (1), gain_margin 9.91 dB (0), vbn_loop_gain 0.250 (1)
+   * - ss_cold_low_rc
+     - ramp_peak 3.59 % (0), en_peak 4.48 % (0), pulse_peak 4.82 % (0), release_ramp 0.350 (0), x0_peak 75.8 % (1), dip09_peak 4.31 % (0), dip12_peak 12.6 % (1), dip13_peak 11.5 % (0), dip_mirror_peak 1.81 (1), gain_margin 9.83 dB (0), vbn_loop_gain 0.261 (1)
+   * - ff_hot_high_rc
+     - ramp_peak 1.33 % (0), en_peak 3.52 % (0), pulse_peak 3.39 % (0), x0_peak 123.8 % (1), dip09_peak 21.1 % (0), dip12_peak 3.44 % (1), dip13_peak 2.92 % (1), dip14_peak 2.61 % (1), dip15_peak 2.24 % (1), dip_mirror_peak 1.52 (1), vbn_loop_gain 0.259 (1)
+
+Besides the misses that CI also shows (overshoot after the hand-over, the dips, vbn_loop_gain, x0_peak), the crossings add four:
+
+- At ff, 1.98 V, -20 C the last release of the ramp start (RANGE high) and of the EN start (RANGE low) comes at zero current (release_iop -0.17 and -0.12, the replica reading slightly negative). The core still settles in time with under 1 % overshoot after EN. At ss, -20 C with low R the release after the ramp comes at 0.35 Iop.
+- The OTA tail's headroom at ss, 85 C is 45.3 mV, under the 50 mV project row.
+- The phase margin at ff, 85 C, 1.62 V is 54.6 deg, under 55.
+- The gain margin is 9.83 to 9.91 dB at ss with low R and at ff cold, under the 10 dB project row.
+
+These are listed in signoff/pending as items outside CI. tc_body meets 60 ppm/C at every crossing (47.3 ppm/C at ff_hot_high_rc) with every point settled.
+
+``make ramp1ms`` (tt, ss_cold and ff_hot, both ranges): VREF settles within 1 % of its final value by the end of the ramp in every run (t_ramp1ms_us 0) and stays there (t_ramp1ms_peak_pct at most 0.018 %). While the supply is still rising VREF overshoots its final value by 48.6 % at tt, 61.4 % at ss_cold and 30.0 % at ff_hot (vref_peak_pct, worst range): the OTA winds pg down while the mirror has no headroom at low supply, the case that the start-up's rule 5 (lost-headroom re-arm, not built) is meant to cover. No row judges it; it is listed in signoff/pending.
+
+``make mismatch`` was started on the same commit and had not finished when this record was written, so no mismatch figure is recorded here; the 30-seed sigma row in CI gives 1.36 %.

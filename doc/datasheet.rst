@@ -3,7 +3,7 @@ geoband datasheet
 
 geoband is a current-mode (Banba) bandgap reference for the always-on domain of a low-power MCU on SKY130. It gives 0.6 V or 0.9 V, chosen by RANGE, from a 1.62 to 1.98 V supply, over -20 to 85 C, untrimmed. EN powers every block down and pulls VREF to VSS through the string.
 
-This is the first cut. Every figure below comes from schematic transistors with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on extracted transistors are shown here on schematics.
+Every figure below comes from the clean-clone run of ``.ci/run`` (commit 7503a56, 75 min of wall time), which simulates the drawn core extracted (capacitance only) with the other blocks as schematics. Rows that are not met are listed in signoff/pending with their figures.
 
 Pins
 ----
@@ -35,12 +35,12 @@ Operation
 
 Q1 and eight parallel Q2 units (pnp_05v5_W3p40L3p40) carry the PTAT current, and each branch is shunted by 107 units of res_xhigh_po_1p41 (about 2.14 MOhm), so the mirror carries ``I = VBE1/R1 + dVBE/R2`` with R2 of 10 units. The OTA (nfet_01v8 pair W 40 L 4, two stages, Miller capacitor with a nulling resistor) holds the branch voltages equal. The cascoded PMOS mirror (W 30 L 10, cascodes W 20 L 1) copies I into 78 units, whose top is 0.9 V and whose tap at 52 units is 0.6 V. gb_sel connects the top or the tap to VREF through a transmission gate that carries no DC current.
 
-With EN low, pg and the OTA's first stage sit at VDD, vbn and vcp at VSS, and the start-up holds its pull off. When EN rises (or the supply ramps with EN high) the start-up flags zero current, pulls the mirror gate through a resistor with the OTA's second stage as a diode, and releases when vtop passes va, which happens near the operating current.
+With EN low, pg and the OTA's first stage sit at VDD, vbn and vcp at VSS, vtop, vtap, va, vb and e2 at VSS, and the start-up holds its kick off. When EN rises (or the supply ramps with EN high) the start-up is armed: the OTA's tail and M6's source are open, x is tied to pg, vcp is held at VSS, and the kick pulls pg down to a level set by a small pfet diode beside the mirror, a fast pull helping while the mirror is far below its current. A comparator watches the drop across R2 and releases at 0.6 to 0.7 of the operating current; the release is latched, and EN low or the zero-current flag re-arms it. The OTA then finishes the approach from below.
 
 Electrical characteristics
 --------------------------
 
-Runs: ``signoff run signoff/geoband.toml`` for the static, mismatch and small-signal rows, and ``signoff sim signoff/geoband.toml BENCH --samples 0`` with Gear integration for the start-up, dip and tc benches; schematic transistors, corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), both ranges. The limit is the specification's unless it says project row.
+Corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), both ranges, Gear integration. The limit is the specification's unless it says project row.
 
 .. list-table::
    :header-rows: 1
@@ -50,98 +50,131 @@ Runs: ``signoff run signoff/geoband.toml`` for the static, mismatch and small-si
      - where
      - limit
    * - VREF error at tt
-     - -0.43 %
-     - tt, RANGE high
+     - -0.30 %
+     - tt
      - ±1 %
    * - VREF error at every corner
-     - -0.71 %
-     - ff_hot, RANGE high
+     - -0.56 % (ff_hot)
+     - 
      - ±2.5 %
    * - VREF sigma over mean, 30 seeds
-     - 1.10 %
-     - tt, RANGE low
+     - 1.36 %
+     - tt
      - 2 %
+   * - box TC, -20 to 85 C
+     - 16.1 to 18.4 ppm/C (18.4 at ss_cold)
+     - 
+     - 60 ppm/C (30 stretch at tt)
+   * - box TC with the resistor body TC restored
+     - 43.2 to 44.9 ppm/C
+     - 
+     - project rows 60 ppm/C (30 stretch at tt)
    * - supply current
-     - 2.54 uA
+     - 2.52 uA
      - tt
      - 4 uA
    * - power-down current
-     - 0.46 nA
+     - 0.54 nA
      - ff_hot
      - 50 nA
    * - PSRR at 1 kHz
-     - 52.5 dB
-     - ss_cold, RANGE high
-     - 40 dB (55 dB stretch at tt: 55.3 dB)
+     - 51.5 dB at ss_cold (63.1 dB at tt)
+     - 
+     - 40 dB (55 dB stretch at tt)
    * - loop phase margin
-     - 61.3 deg
-     - ff_hot
+     - 56.2 deg at ff_hot
+     - 
      - 55 deg
    * - loop gain margin
-     - 10.5 dB
-     - ss_cold
+     - 10.36 dB at ss_cold
+     - 
      - project row 10 dB
+   * - loop gain through vbn at crossover
+     - 0.29 at ff_hot (0.22 at ss_cold)
+     - 
+     - project row 0.2, not met
    * - start-up after a 10 us supply ramp
-     - 31.5 us
-     - ss_cold, RANGE high
+     - 36.1 us at ss_cold
+     - 
      - 50 us
    * - start-up after EN
-     - 31.5 us
-     - ss_cold, RANGE high
+     - 32.8 us at ss_cold
+     - 
      - 50 us
    * - start-up after EN, 30 seeds
-     - 59 of 60 runs within 32.1 us; seed 2 stays parked
-     - ss_cold, RANGE low, seed 2
-     - project row 50 us, not met
+     - all 60 runs within 35.5 us
+     - ss_cold
+     - project row 50 us
+   * - start-up after a 1 us EN-low pulse
+     - 32.5 us at ss_cold
+     - 
+     - project row 50 us
+   * - release current over Iop (ramp, EN, pulse)
+     - 0.59 to 0.71; 0.474 after the pulse at tt with RANGE low (not met)
+     - 
+     - project rows 0.5 to 0.9
+   * - kick level over Iop
+     - 1.04 (ss_cold) to 1.76 (ff_hot)
+     - 
+     - project rows 0.8 to 2
    * - start-up current once released
-     - 27 nA
+     - 18.6 nA
      - ff_hot
      - project row 50 nA
-   * - overshoot after the supply ramp
-     - 29 %
-     - ff_hot, RANGE high
-     - project row 1 %, not met
-   * - overshoot after EN
-     - 24 %
-     - ff_hot, RANGE high
-     - project row 1 %, not met
-   * - recovery after a dip to 0.9 V
-     - 22.8 us
-     - ss_cold, RANGE high
-     - project row 50 us
-   * - overshoot after dips to 0.9, 1.2, 1.3, 1.4, 1.5 V
-     - 11.0, 10.3, 18.8, 1.45, 1.20 %
-     - tt, ss_cold, ss_cold, ff_hot, ff_hot
+   * - overshoot after the ramp, EN and the pulse
+     - 7.01 % (pulse, ff_hot, RANGE low); 3.38 % at tt with RANGE low; under 0.9 % at ss_cold
+     - 
      - project rows 1 %, not met
+   * - ff, 1.98 V, -20 C: start times and overshoot
+     - 18.6 us; ramp overshoot 2.43 % with RANGE low (not met), EN overshoot 0.88 %
+     - 
+     - project rows 50 us and 1 %
+   * - recovery after dips to 0.9 to 1.5 V
+     - 32.1 us (0.9 V dip at ss_cold)
+     - 
+     - project rows 50 us
+   * - overshoot after dips to 0.9, 1.2, 1.3, 1.4, 1.5 V
+     - 19.2, 26.0, 17.6, 1.24, 0.43 % (ff_hot, ss_cold, ss_cold, ss_cold, ff_hot)
+     - 
+     - project rows 1 %, not met
+   * - peak mirror current after a dip, over Iop
+     - 1.75 (1.2 V dip at ss_cold)
+     - 
+     - project row 1.02, not met
    * - smallest headroom (VDS less 100 mV)
-     - 57 mV
-     - OTA tail, ff_hot
+     - 57.7 mV, OTA tail at ff_hot
+     - 
      - project rows 50 mV
 
 Temperature coefficient
 -----------------------
 
-The tc bench powers the circuit up at 12 temperatures from -20 to 85 C and takes VREF at the end of each 100 us run. At tt and ss_cold every temperature settles and the box TC is 19.1 to 20.4 ppm/C in both ranges (``signoff sim signoff/geoband.toml tc --samples 0``). At ff_hot (ff, 1.98 V) the start-up keeps releasing and falling back for over 100 us at 0 C and below, so those points are not settled and the row is open.
+The tc bench powers the circuit up at 12 temperatures from -20 to 85 C and takes VREF at the end of each 100 us run; every point settles at every corner in both ranges (tc_unsettled 0). The box TC is 16.1 to 18.4 ppm/C (18.4 at ss_cold).
 
-The tc_body bench restores the resistor body's TC, which ngspice drops from res_xhigh_po, through a run-time copy of the kit's resistor card. Its one-resistor known answer compares against the kit's own TC at the run's sheet resistance, so the ratios R(-20 C)/R(25 C) = 1.117 and R(85 C)/R(25 C) = 0.862 apply to the typical sheet resistance only (at ss_cold the run reads 1.1234 and 0.8526, at ff_hot 1.1098 and 0.8706). With the body TC the box TC at tt is 40.9 ppm/C, which meets the 60 ppm/C project row and misses the 30 ppm/C stretch row.
+The tc_body bench restores the resistor body's TC, which ngspice drops from res_xhigh_po, through a run-time copy of the kit's resistor card. Its one-resistor known answer compares against the kit's own TC at the run's sheet resistance, so the ratios R(-20 C)/R(25 C) = 1.117 and R(85 C)/R(25 C) = 0.862 apply to the typical sheet resistance only (at ss_cold the run reads 1.1234 and 0.8526, at ff_hot 1.1098 and 0.8706). With the body TC the box TC is 43.2 to 44.9 ppm/C, which meets the 60 ppm/C project row and misses the 30 ppm/C stretch row.
 
 Plots
 -----
 
-The plots are generated by doc/plots.py from the data files of a ``signoff run signoff/geoband.toml`` on a clean clone (the run that CI makes).
+The plots are generated by doc/plots.py from the data files of the clean-clone run named above.
 
 .. image:: plots/vref_temperature.png
 
-VREF error against temperature, one power-up per point. The ff_hot points at 0 C and below had not settled at the end of their 100 us runs.
+VREF against temperature, one power-up per point, one panel per range.
 
 .. image:: plots/startup.png
 
-VREF with RANGE high: supply ramp from 0 to 10 us with EN high, EN low at 80 us, EN high again at 100 us.
+VREF with RANGE high: supply ramp from 0 to 10 us with EN high, EN low from 80 to 100 us, and a 1 us EN-low pulse at 180 us.
 
-Known limits of this cut
-------------------------
+.. image:: plots/gb_core_layout.png
 
-- VREF overshoots after start-up at tt and ff_hot and after supply dips. The causes are in doc/notes/first_cut/release_overshoot.rst.
-- One of 30 mismatch seeds at ss_cold stays parked with RANGE low (doc/notes/first_cut/cold_release_threshold.rst).
-- The real-number model, the layout and the extracted runs are not built.
+The drawn core (layout/gb_core.tcl, plotted by layout/plot.py from the built GDS): resistor array at the left, PNP array at the bottom, mirror, OTA and Miller capacitor at the right.
+
+Known limits
+------------
+
+- VREF overshoots after the hand-over at ff_hot and at tt with RANGE low (doc/notes/fast_corner_overshoot.rst).
+- The start-up does not re-arm on lost mirror headroom (the plan's rule 5), so a dip to 0.9 to 1.4 V overshoots on recovery.
+- The loop gain through vbn is over the 0.2 rule at crossover (doc/notes/loop_margins_extracted.rst).
+- The real-number model is not built.
 - signoff/pending lists every row that is still open, with its figure.

@@ -1,7 +1,7 @@
 Overshoot after the hand-over at ff_hot
 =======================================
 
-At ff_hot, RANGE low, VREF still overshoots after each start although the release comes below the operating current. At release the OTA's input sits 20 to 30 mV away from balance (va above vb), so the first stage is steered hard and slews pg by its tail current over CC, while va and vb follow the mirror current only through the branches' time constants. The current rises past Iop before the first stage sees the error change sign, by about 12 % at ff_hot. At tt and ss_cold the same hand-over stays under 1 %.
+At ff_hot, RANGE low, VREF still overshoots after each start although the release comes below the operating current. At release the OTA's input sits 20 to 30 mV away from balance (va above vb), so the first stage is steered hard and slews pg by its tail current over CC, while va and vb follow the mirror current only through the branches' time constants. The current rises past Iop before the first stage sees the error change sign, by about 12 % at ff_hot. At ss_cold, and at tt with RANGE high, the same hand-over stays under 1 %; at tt with RANGE low VREF overshoots by up to 3.4 % (clean-clone run).
 
 Attempts, each a startup run at ff_hot with RANGE low (schematic start-up, ramp, EN and 1 us EN-low pulse peaks):
 

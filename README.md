@@ -15,29 +15,30 @@ Two pnp_05v5 branches at a 1:8 emitter ratio are each shunted by a res_xhigh_po 
    │       VSS         VSS             │
    │                                gb_sel ── VREF (top or tap by RANGE)
    │   gb_ota: inp = vb, inn = va, out = og ── pg
-   │   gb_startup: flags zero current and vtop below va, pulls pg, parks the OTA
+   │   gb_startup: kick on pg with a level, release on the R2 drop, latch, parks the OTA
    └── gb_ctl: EN and RANGE buffers (en, enb, rng, rngb)
 ```
 
 ## Results
 
-First cut, schematic transistors with junction areas and estimated wire loads; nothing is drawn or extracted yet. Figures are the worst over both ranges. The pending list (signoff/pending) holds every row that is not met yet, with its figure.
+Figures from the clean-clone run of `.ci/run` at commit 7503a56: every bench simulates the drawn core extracted (capacitance only, from layout/gb_core.tcl) with the other blocks as schematic transistors with junction areas. Figures are the worst over both ranges. signoff/pending holds every row that is not met, with its figure; doc/datasheet.rst has the rest and doc/crossings.rst the corners outside CI.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| VREF error (%) | -0.43 | -0.40 | -0.71 | ±1 at tt, ±2.5 | met |
-| VREF sigma over mean, 30 seeds (%) | 1.10 | | | 2 at tt | met |
-| supply current (uA) | 2.54 | | | 4 at tt | met |
-| power-down current (nA) | | | 0.46 | 50 at ff_hot | met |
-| box TC (ppm/C) | 19.1 | 20.4 | unsettled points | 60 (30 stretch) | met at tt and ss_cold |
-| box TC with the resistor body TC (ppm/C) | 40.9 | 41.5 | unsettled points | project rows 60 (30 stretch) | met at tt and ss_cold |
-| PSRR at 1 kHz (dB) | 55.3 | 52.5 | 57.3 | 40 (55 stretch at tt) | met |
-| loop phase margin (deg) | 69.5 | 75.4 | 61.3 | 55 | met |
-| start-up after a 10 us ramp (us) | 26.9 | 31.5 | 18.0 | 50 | met |
-| start-up after EN (us) | 23.2 | 31.5 | 20.8 | 50 | met |
-| overshoot after ramp or EN (%) | 18.5 | 0.4 | 29.2 | project rows 1 | met at ss_cold only |
-
-Runs: `signoff run signoff/geoband.toml` (from `.ci/run` on a clean clone) for VREF, sigma, supply current, power-down current, PSRR, phase margin and tc_body; `signoff sim signoff/geoband.toml tc --samples 0` and `signoff sim signoff/geoband.toml startup --samples 0` (Gear integration) for the box TC, start-up and overshoot. doc/datasheet.rst has the rest.
+| VREF error (%) | -0.30 | -0.28 | -0.56 | ±1 at tt, ±2.5 | met |
+| VREF sigma over mean, 30 seeds (%) | 1.36 | | | 2 at tt | met |
+| supply current (uA) | 2.52 | | | 4 at tt | met |
+| power-down current (nA) | | | 0.54 | 50 at ff_hot | met |
+| box TC (ppm/C) | 17.1 | 18.4 | 16.1 | 60 (30 stretch at tt) | met |
+| box TC with the resistor body TC (ppm/C) | 44.3 | 44.9 | 43.2 | project rows 60 (30 stretch at tt) | met, stretch not met |
+| PSRR at 1 kHz (dB) | 63.1 | 51.5 | 66.9 | 40 (55 stretch at tt) | met |
+| loop phase margin (deg) | 63.9 | 69.9 | 56.2 | 55 | met |
+| loop gain margin (dB) | 11.35 | 10.36 | 10.50 | project row 10 | met |
+| start-up after a 10 us ramp (us) | 21.8 | 36.1 | 15.0 | 50 | met |
+| start-up after EN (us) | 22.0 | 32.8 | 16.9 | 50 | met |
+| release current over Iop | 0.47 to 0.63 | 0.59 to 0.60 | 0.70 to 0.71 | project rows 0.5 to 0.9 | not met at tt, RANGE low, after the pulse |
+| overshoot after ramp, EN or pulse (%) | 3.38 | 0.88 | 7.01 | project rows 1 | met at ss_cold only |
+| overshoot after the dips (%) | 14.1 | 26.0 | 19.2 | project rows 1 | not met |
 
 ## Fresh machine
 
@@ -54,27 +55,31 @@ The project needs ngspice 45, xschem, Magic, netgen and KLayout, Python 3 with N
 
 ## Bench times
 
-Each bench was timed once at ss_cold with `signoff sim signoff/geoband.toml BENCH --corner ss_cold --samples 0 -j 2`, both ranges side by side, wall time on this machine:
+Wall time of one run of each bench in the clean-clone CI run (median over its corners and ranges; eight runs side by side with another three on the machine, so a run alone is faster):
 
-| bench | seconds |
-|---|---|
-| op | 20 |
-| pd | 6 |
-| startup | 44 |
-| dip | 77 |
-| psrr | 11 |
-| loop | 18 |
-| tc | 266 |
-| tc_body | 364 |
+| bench | seconds | runs in CI |
+|---|---|---|
+| op | 135 | 6, and 60 mismatch seeds |
+| pd | 18 | 2 |
+| startup | 249 | 8 (two at ff_hot with -20 C) |
+| start_seed | 90 | 60 mismatch seeds |
+| start_x0 | 135 | 6 |
+| dip | 498 | 6 |
+| psrr | 107 | 6 |
+| loop | 183 | 6 |
+| tc | 930 | 6 |
+| tc_body | 1142 | 6 |
 
-A whole `signoff run` also runs 30 mismatch seeds of op at tt and of startup at ss_cold in both ranges, and the planted fault. The first full `.ci/run` on a clean clone took about 31 minutes of wall time (the spec check 1789 s, the fault 55 s), with the verdict SIGNOFF OPEN.
+The spec check took 4251 s and the planted fault 204 s. The whole `.ci/run` took 75 minutes of wall time with the verdict SIGNOFF OPEN (the drawn core's own configuration SIGNOFF PASS). tc and tc_body, twelve power-ups each on the extracted core, set the wall time, which is well over the 30 minutes aimed at.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| cells/ | leaf schematics (xschem) and the hand-written top level cells/geoband.spice |
+| cells/ | leaf blocks: xschem schematics (gb_core, gb_ota, gb_cbias, gb_ctl, gb_sel), the hand-written start-up cells/gb_startup.spice, and the hand-written top level cells/geoband.spice |
+| layout/ | the Magic script that draws gb_core (`make layout`) and the script that plots it |
 | benches/ | ngspice testbenches, the measurement code (gbmeasure.py), the command benches |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | the sign-off configurations (the reference, and the drawn core alone), the locked limits copy and the pending list |
+| sweeps/ | the crossings, mismatch and 1 ms ramp targets' configuration and table script (outside CI, doc/crossings.rst) |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
-| doc/ | datasheet, design review table and design notes |
+| doc/ | datasheet, design review table, crossings record and design notes |
