@@ -294,3 +294,45 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l29 sig_type=std_logic lab=park}
 C {devices/lab_pin.sym} 1060 50 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 80 0 1 {name=l31 sig_type=std_logic lab=out}
+N 1260 -70 1260 20 {lab=cz}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -100 0 0 {name=MZP
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 -130 0 1 {name=l43 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l44 sig_type=std_logic lab=parkb}
+C {devices/lab_pin.sym} 1260 -100 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 -20 0 1 {name=l46 sig_type=std_logic lab=cz}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 50 0 0 {name=MZN
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l47 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 1260 50 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 80 0 1 {name=l49 sig_type=std_logic lab=out}
+T {Miller switch
+cz is held at out while parked, so CC holds no
+charge at the release. Without it cz lags the kick
+through RZ and pushes x away as the OTA takes over.} 1180 130 0 0 0.25 0.25 {}

@@ -16,7 +16,7 @@
 *
 * nrd and nrs hold the model default of 0.14/W; junction areas are W x 0.29 um.
 
-.subckt gb_startup vdd vss en enb pg vb e2 va vtop park parkb hold
+.subckt gb_startup vdd vss en enb pg vb e2 va vtop park parkb hold parkc parkcb
 
 * KICK REFERENCE, on only while armed and enabled
 * About 0.7 uA at tt through 240 um of xhigh_po into the nfet diode MKN1.
@@ -119,4 +119,15 @@ XMI1P parkb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMI1N parkb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMI2P park parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMI2N park parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* OTA PARK, armed and enabled
+* parkc = q and en. With EN low the OTA is left unparked but unbiased (vbn at
+* VSS), so its park switch is open and M6 can only pull pg toward VDD: a
+* first-stage output at 0 V in power-down cannot drag pg through the switch.
+XMPCA1 parkcb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMPCA2 parkcb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMPCB1 parkcb q pcn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMPCB2 pcn en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMPCIP parkc parkcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMPCIN parkc parkcb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 .ends

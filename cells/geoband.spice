@@ -5,9 +5,9 @@
 * loop between them, so the product netlist carries no probe.
 .subckt geoband_open vdd vss en range vref og pg
 xctl vdd vss en range en_i enb rng rngb gb_ctl
-xcore vdd vss en_i enb park parkb pg og vcp vbn va vtop vtap vb e2 co gb_core
+xcore vdd vss en_i enb parkc parkcb pg og vcp vbn va vtop vtap vb e2 co gb_core
 xbias vdd vss en_i enb pg hold vcp vbn gb_cbias
-xstart vdd vss en_i enb pg vb e2 va vtop park parkb hold gb_startup
+xstart vdd vss en_i enb pg vb e2 va vtop park parkb hold parkc parkcb gb_startup
 xsel vdd vss vtop vtap rng rngb vref gb_sel
 .ends geoband_open
 

@@ -449,16 +449,18 @@ set cursor [stack $block_x $cursor {
 
 # OTA PARK SWITCHES
 # M5S, M6S and M7S cut the tail and both second-stage legs while parked,
-# and MPP with MPN shorts x to og.
+# MPP with MPN shorts x to og, and MZP with MZN holds cz at og.
 
 set park_pfets {
     {m6s pfet 4 0.5 vdd park s6}
     {mpp pfet 1 0.5 x parkb og}
+    {mzp pfet 1 0.5 cz parkb og}
 }
 set park_nfets {
     {m5s nfet 4 0.5 vss parkb t5}
     {m7s nfet 2 0.5 vss parkb s7}
     {mpn nfet 1 0.5 x park og}
+    {mzn nfet 1 0.5 cz park og}
 }
 
 # SECOND STAGE, TAIL AND SWITCHES
