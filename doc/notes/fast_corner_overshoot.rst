@@ -40,5 +40,13 @@ Attempts, each a startup run at ff_hot with RANGE low (schematic start-up, ramp,
      - unchanged
      - no clear gain
      - phase margin at ff_hot up to 70.7 deg, but the gain margin at ss_cold fell under 10 dB; dropped
+   * - Miller capacitor held at og while parked (MZP, MZN in the OTA), with the OTA's park following EN
+     - 0.70 to 0.71
+     - 2.69, 5.08, 6.44
+     - small gain, kept for the start with x at 0 V (doc/notes/x_forced_in_power_down.rst); the EN start at -20 C went from 0.88 to 1.05 %
+   * - tail switch M5S driven through an RC of 2 us and of 8 us (ideal R and C added to a copy of the extracted netlist, not built)
+     - unchanged
+     - 1.92, 4.20, 5.69 (2 us); 1.32, 4.35, 5.46 (8 us)
+     - a slower first stage trims the peaks by about a fifth only; dropped
 
-Every change that lowers the release current raises the overshoot, so the error at release, not the release point, sets it. What is left to try is a slower hand-over: the OTA's tail brought up over a few microseconds after release, so that the first stage cannot slew ahead of va and vb. That changes the drawn OTA. ramp_peak, en_peak and pulse_peak stay in signoff/pending at ff_hot with their figures.
+Every change that lowers the release current raises the overshoot, so the error at release, not the release point, sets it. After the release the mirror gate overshoots its final level by about 7 mV at ff_hot with RANGE low (0.984 V against 0.991 V, from a copy of the startup deck saving pg, x, va and vb), which is some 10 % of its travel after the release, as a loop with about 56 deg of phase margin would do. In weak inversion 7 mV is close to 20 % of mirror current, and the string's time constant leaves about 5 % on VREF. The kick's level also moves with the supply, because its reference is (VDD - VGS) over a resistor: pull_iop is 1.04 at ss_cold (1.62 V) and 1.76 at ff_hot (1.98 V), and the corners with the larger pull overshoot. A kick reference that does not follow VDD is the next step we see. The slower hand-over that was the next step before (the tail brought up over microseconds) was tried with ideal parts and gave too little to draw. ramp_peak, en_peak and pulse_peak stay in signoff/pending at ff_hot with their figures.
