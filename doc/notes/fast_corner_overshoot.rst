@@ -48,6 +48,10 @@ Attempts, each a startup run at ff_hot with RANGE low (schematic start-up, ramp,
      - unchanged
      - 1.92, 4.20, 5.69 (2 us); 1.32, 4.35, 5.46 (8 us)
      - a slower first stage trims the peaks by about a fifth only; dropped
+   * - about 1 pF on va (ideal 1 and 3 pF in a copy of the extracted netlist; then a 22 um MiM unit from va to VSS)
+     - 0.70
+     - 2.34, 2.83, 3.23 (ideal 1 pF); 2.40, 3.87, 4.61 (MiM)
+     - with the MiM unit tt with RANGE low went to 2.74, 2.71, 2.67 %, ss_cold with RANGE high no longer settled within 70 us, and the EN start at -20 C rose to 3.30 %; dropped
    * - kick reference as an ideal 555 nA source, pull near 1.0 Iop at ff_hot (copy of the extracted netlist, not built)
      - not measured
      - 5.90, 8.63, 9.64
