@@ -56,5 +56,9 @@ Attempts, each a startup run at ff_hot with RANGE low (schematic start-up, ramp,
      - not measured
      - 5.90, 8.63, 9.64
      - worse; dropped
+   * - kick reference as an ideal 1500 nA source, about 1.5 times the present pull (copy of the extracted netlist, not built)
+     - not measured
+     - 1.69, 3.60, 5.51
+     - better, but the pull would be near 2.7 Iop, over the 2 Iop row; dropped
 
 Every change that lowers the release current raises the overshoot, so the error at release, not the release point, sets it. After the release the mirror gate overshoots its final level by about 7 mV at ff_hot with RANGE low (0.984 V against 0.991 V, from a copy of the startup deck saving pg, x, va and vb), which is some 10 % of its travel after the release, as a loop with about 56 deg of phase margin would do. In weak inversion 7 mV is close to 20 % of mirror current, and the string's time constant leaves about 5 % on VREF. The kick's level moves with the supply, because its reference is (VDD - VGS) over a resistor: pull_iop is 1.04 at ss_cold (1.62 V) and 1.76 at ff_hot (1.98 V). A kick of about 1.0 Iop at ff_hot (the reference resistor replaced by an ideal 555 nA source in a copy of the extracted netlist) made the peaks worse, 5.90, 8.63 and 9.64 %, so a weaker pull is not the way either. The slower hand-over that was the next step before (the tail brought up over microseconds) was tried with ideal parts and gave too little to draw. ramp_peak, en_peak and pulse_peak stay in signoff/pending at ff_hot with their figures.
