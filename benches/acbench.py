@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "geoband.spice"
 
 # POWER-UP TIMING
-STEP = 100e-9
+# 50 ns as in the other benches: at 100 ns a res_xhigh_po string once jumped to
+# a solution hundreds of volts away during the power-up.
+STEP = 50e-9
 STOP = 120e-6
 SETTLED_FROM = 110e-6
 

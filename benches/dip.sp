@@ -49,6 +49,7 @@ wrdata dip.dat v(vref)
 * the start of the next one, over Iop, and dNN_release_iop the current at the
 * release where the start-up re-armed during that dip, over Iop (-1 where it
 * did not re-arm, that is where park stayed low). imir_peak_iop is the largest of the five peaks.
+* The release current is read 50 ns before park falls, as in the startup bench.
 let imir = i(erep)
 meas tran iop avg imir from=70u to=79u
 meas tran p09 max imir from=80u to=180u
@@ -74,27 +75,32 @@ meas tran a14 max v(xdut.xopen.park) from=380u to=480u
 meas tran a15 max v(xdut.xopen.park) from=480u to=580u
 if a09 > 0.5
   meas tran r09 when v(xdut.xopen.park)=0.5 fall=last from=80u to=180u
-  meas tran i09 find imir at=r09
+  let b09 = r09 - 50n
+  meas tran i09 find imir at=b09
   let d09_release_iop = i09/iop
 end
 if a12 > 0.5
   meas tran r12 when v(xdut.xopen.park)=0.5 fall=last from=180u to=280u
-  meas tran i12 find imir at=r12
+  let b12 = r12 - 50n
+  meas tran i12 find imir at=b12
   let d12_release_iop = i12/iop
 end
 if a13 > 0.5
   meas tran r13 when v(xdut.xopen.park)=0.5 fall=last from=280u to=380u
-  meas tran i13 find imir at=r13
+  let b13 = r13 - 50n
+  meas tran i13 find imir at=b13
   let d13_release_iop = i13/iop
 end
 if a14 > 0.5
   meas tran r14 when v(xdut.xopen.park)=0.5 fall=last from=380u to=480u
-  meas tran i14 find imir at=r14
+  let b14 = r14 - 50n
+  meas tran i14 find imir at=b14
   let d14_release_iop = i14/iop
 end
 if a15 > 0.5
   meas tran r15 when v(xdut.xopen.park)=0.5 fall=last from=480u to=580u
-  meas tran i15 find imir at=r15
+  let b15 = r15 - 50n
+  meas tran i15 find imir at=b15
   let d15_release_iop = i15/iop
 end
 print imir_peak_iop d09_imir_iop d12_imir_iop d13_imir_iop d14_imir_iop d15_imir_iop

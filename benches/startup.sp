@@ -62,7 +62,8 @@ meas tran istart_en avg istart from=159u to=161u
 let startup_na = max(istart_ramp, istart_en)*1e9
 
 * STATE AT EN
-* x, the OTA's first-stage output, parks at VDD with pg while EN is low.
+* x, the OTA's first-stage output, floats while EN is low, because the OTA
+* is unbiased and not parked then.
 meas tran x_at_en_v find v(xdut.xopen.xcore.xota_x) at=100u
 
 * OPERATING CURRENT
@@ -70,7 +71,9 @@ meas tran x_at_en_v find v(xdut.xopen.xcore.xota_x) at=100u
 meas tran iop avg imir from=170u to=179u
 
 * RELEASE AND KICK LEVEL
-* release_iop: output-leg current at the release (park falling) over Iop.
+* release_iop: output-leg current at the release over Iop, read 50 ns before
+* park falls. vcp is let go on the same edge, and the step of co adds a
+* displacement current to the replica that is not the mirror's.
 * pull_iop: the level the kick alone would carry the mirror to, the pull
 * current times the mirror-to-kick-diode current ratio read 0.2 us before
 * the release, over Iop. A start that never releases leaves its measures
@@ -78,9 +81,12 @@ meas tran iop avg imir from=170u to=179u
 meas tran rel_ramp when v(xdut.xopen.park)=0.5 fall=last from=1u to=80u
 meas tran rel_en when v(xdut.xopen.park)=0.5 fall=last from=100u to=180u
 meas tran rel_pulse when v(xdut.xopen.park)=0.5 fall=last from=181u to=260u
-meas tran irel_ramp find imir at=rel_ramp
-meas tran irel_en find imir at=rel_en
-meas tran irel_pulse find imir at=rel_pulse
+let at_ramp = rel_ramp - 50n
+meas tran irel_ramp find imir at=at_ramp
+let at_en = rel_en - 50n
+meas tran irel_en find imir at=at_en
+let at_pulse = rel_pulse - 50n
+meas tran irel_pulse find imir at=at_pulse
 let pre_ramp = rel_ramp - 0.2u
 let pre_en = rel_en - 0.2u
 let pre_pulse = rel_pulse - 0.2u

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {source degeneration, about 0.5 MOhm
-vbn follows pg with a gain well under 0.2.} 160 -250 0 0 0.25 0.25 {}
+T {source degeneration, about 0.5 MOhm} 160 -250 0 0 0.25 0.25 {}
 T {pg copy, W60 L10} 200 -130 0 0 0.25 0.25 {}
 T {vbn diode} 10 110 0 0 0.25 0.25 {}
 T {sink for the cascode bias} 440 100 0 0 0.25 0.25 {}
@@ -64,7 +63,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l5 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l5 sig_type=std_logic lab=pg_filtered}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l7 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MB2
@@ -215,3 +214,93 @@ C {devices/lab_pin.sym} 820 -170 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -140 0 1 {name=l101 sig_type=std_logic lab=sv}
 T {also cuts it while hold pulls vcp to VSS,
 to avoid a current through MB4 into MBP2} 760 -260 0 0 0.25 0.25 {}
+T {RF and the gate of MB1 (about 1.2 pF) make a
+low-pass on pg at 21 to 29 kHz, under the loop
+crossover. vbn then stops following pg there.} 1040 -290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -160 0 0 {name=RF
+L=750
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -190 0 1 {name=l102 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1100 -130 0 1 {name=l103 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1080 -160 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {shorts RF while hold is high, because the OTA
+needs vbn at its level when the start-up releases} 1040 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 60 0 0 {name=MBYN
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l105 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l106 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l107 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1120 60 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 60 0 0 {name=MBYP
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l109 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1280 60 0 0 {name=l110 sig_type=std_logic lab=holdb}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=l111 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1320 60 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {hold inverter} 1460 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MBIP
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.14/1'"
+nrs="'0.14/1'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -190 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -160 0 0 {name=l114 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l115 sig_type=std_logic lab=holdb}
+C {devices/lab_pin.sym} 1520 -160 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 60 0 0 {name=MBIN
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.14/0.5'"
+nrs="'0.14/0.5'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l117 sig_type=std_logic lab=holdb}
+C {devices/lab_pin.sym} 1480 60 0 0 {name=l118 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1520 90 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 60 0 1 {name=l120 sig_type=std_logic lab=vss}
