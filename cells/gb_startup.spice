@@ -7,8 +7,11 @@
 * The release is decided on the drop across R2 (vb - e2), which is zero with
 * no current and in the diodes-off band and PTAT at the operating point: the
 * comparator's built-in offset releases at about 0.65 Iop. The release is
-* latched, and re-armed only by EN low or by the zero-current flag z.
-* Once released every branch is off but the z flag's leakage.
+* latched, and re-armed only by EN low or by the zero-current flag z. When a
+* supply dip leaves the OTA no room to hold pg (pg near the sink), the
+* headroom flag dumps pg to VDD, so z re-arms and the dip ends in a start
+* from below. Once released every branch is off but the z flag's leakage and
+* the headroom flag's few nA.
 *
 * Ports: vdd vss, en enb (enable and its inverse), pg (mirror gate), vb e2 (the two ends
 * of R2), va (Q1 emitter), vtop (top of the output string), park parkb
@@ -58,8 +61,16 @@ XMKF pg nkd kf vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMKFS kf fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
 
 * CASCODE HOLD: hold = park, so vcp sits at VSS for the whole kick
-XMHA1 hold parkb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
-XMHB1 hold parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+* hold rises slowly (MHA1 L20 into the 0.5 pF gate of MHC), so at a re-arm
+* vcp falls gently, and falls only once park is under about 0.5 V (pk2 from
+* a ratioed inverter), so at a release vcp moves after the hand-over instant.
+* A fast hold stepped co by up to 0.5 V in a few ns: after a dump vcp has
+* risen, and the step coupled a 2 Iop spike into the output leg.
+XMHP pk2 park vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMHN pk2 park vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+XMHA1 hold pk2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMHB1 hold pk2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMHC vss hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0
 
 * RELEASE COMPARATOR, the R2 drop against the pair's built-in offset
 * MC1 W5.5 against MC2A+MC2B W8, all L4 lvt: at equal currents vb must sit
@@ -94,6 +105,44 @@ XMZK z pld vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1
 XMZN z va vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 * z high with EN low, so no latch input floats
 XMZE z en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* HEADROOM FLAG, held low while armed
+* A pfet copy of the mirror (gate pg, W0.5 L20, a few nA at Iop) against an
+* lvt nfet on pg: lh rises when pg falls under about 0.2 V at ff_hot, 0.27 V
+* at tt and 0.35 V at ss_cold, which a falling supply reaches near 1.2, 1.35
+* and 1.5 V. pg gets there only when the supply no longer lets the OTA's M6
+* hold pg up, so the M7 sink runs it down and the mirror climbs over Iop, or
+* when the OTA winds pg to VSS in a deep dip. In normal operation pg is 0.46 V
+* (ss_cold, 1.62 V) or higher, and a 1.4 V dip at tt keeps pg at 0.32 V.
+* MLU has no switch at its source: a source that steps to VDD at the release
+* kicked pg through MLU's gate and raised the EN overshoot at ff, -20 C from
+* 0.89 to 1.28 %.
+XMLU lh pg vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMLN lh pg vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0
+XMLK lh park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* DUMP LATCH
+* dpb = NOR2(lh, dp), dp = NOR3(dpb, z, enb): set by lh, cleared by z or EN low
+XMDA1 da1 lh vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMDA2 dpb dp da1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMDB1 dpb lh vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMDB2 dpb dp vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMDC1 dc1 dpb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMDC2 dc2 z dc1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMDC3 dp enb dc2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMDD1 dp dpb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMDD2 dp z vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMDD3 dp enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+
+* DUMP PULL-UP
+* pg to VDD while dp is set. The latch is not re-armed here: a re-arm with the
+* mirror still on is released again at once by the comparator, and hold would
+* step co under a live mirror. z re-arms once the current is gone. W0.5 L4
+* (0.2 to 1.7 uA from 1.2 to 1.5 V) beats the M7 sink where the flag trips
+* (in the 0.9 V dip at ff_hot only as the supply returns) and moves pg slowly
+* enough that the mirror's gate-drain charge adds at most 0.1 Iop to the
+* output leg; a W1 L0.5 switch coupled spikes of 1.3 to 2.5 Iop.
+XMDP pg dpb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * LATCH, minimum logic (pfets W1 L0.5, nfets W0.5 L0.5)
 * relg = NOR3(o, enb, z): high when the comparator decides, enabled, current on
@@ -131,3 +180,4 @@ XMPCB2 pcn en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMPCIP parkc parkcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMPCIN parkc parkcb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 .ends
+
