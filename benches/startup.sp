@@ -40,13 +40,16 @@ save v(vref) v(xdut.xopen.park) v(xdut.xopen.vcp) v(xdut.xopen.xcore.xota_x)
 + @m.xdut.xopen.xstart.xmcl.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xopen.xstart.xmzu3.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xopen.xstart.xmzk.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xopen.xstart.xmlu.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xopen.xstart.xmdp.msky130_fd_pr__pfet_01v8[id]
 tran 50n 260u uic
 wrdata startup.dat v(vref)
 
 * START-UP CURRENT
 * Every supply branch of the start-up: the kick reference, the kick diode,
-* the fast-pull copy, the comparator load, the zero-current flag, and the
-* pull on pg. The logic draws leakage only.
+* the fast-pull copy, the comparator load, the zero-current flag, the
+* headroom flag's mirror copy, the dump pull-up, and the pull on pg. The
+* logic draws leakage only.
 let imir = i(erep)
 let ipull = @m.xdut.xopen.xstart.xmkn2.msky130_fd_pr__nfet_01v8[id]
 let ikd = -@m.xdut.xopen.xstart.xmkd.msky130_fd_pr__pfet_01v8[id]
@@ -56,7 +59,9 @@ let istart = abs(@m.xdut.xopen.xstart.xmke1.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xopen.xstart.xmcld.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xopen.xstart.xmcl.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xopen.xstart.xmzu3.msky130_fd_pr__pfet_01v8[id])
-+ + abs(@m.xdut.xopen.xstart.xmzk.msky130_fd_pr__pfet_01v8[id]) + abs(ipull)
++ + abs(@m.xdut.xopen.xstart.xmzk.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xopen.xstart.xmlu.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xopen.xstart.xmdp.msky130_fd_pr__pfet_01v8[id]) + abs(ipull)
 meas tran istart_ramp avg istart from=59u to=61u
 meas tran istart_en avg istart from=159u to=161u
 let startup_na = max(istart_ramp, istart_en)*1e9

@@ -11,11 +11,12 @@
 * supply dip leaves the OTA no room to hold pg (pg near the sink), the
 * headroom flag dumps pg to VDD, so z re-arms and the dip ends in a start
 * from below. Once released every branch is off but the z flag's leakage and
-* the headroom flag's few nA.
+* the headroom flag's mirror copy (about 30 nA).
 *
 * Ports: vdd vss, en enb (enable and its inverse), pg (mirror gate), vb e2 (the two ends
 * of R2), va (Q1 emitter), vtop (top of the output string), park parkb
-* (armed and its inverse, to the OTA and core), hold (vcp to VSS while armed).
+* (armed and its inverse), hold (vcp to VSS while armed), parkc parkcb (the
+* OTA's park, armed and enabled, and its inverse).
 *
 * nrd and nrs hold the model default of 0.14/W; junction areas are W x 0.29 um.
 
@@ -107,12 +108,13 @@ XMZN z va vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMZE z en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * HEADROOM FLAG, held low while armed
-* A pfet copy of the mirror (gate pg, W0.5 L20, a few nA at Iop) against an
-* lvt nfet on pg: lh rises when pg falls under about 0.2 V at ff_hot, 0.27 V
-* at tt and 0.35 V at ss_cold, which a falling supply reaches near 1.2, 1.35
-* and 1.5 V. pg gets there only when the supply no longer lets the OTA's M6
-* hold pg up, so the M7 sink runs it down and the mirror climbs over Iop, or
-* when the OTA winds pg to VSS in a deep dip. In normal operation pg is 0.46 V
+* A pfet copy of the mirror (gate pg, W0.5 L20: 27 to 32 nA at Iop, a 20th
+* of a leg with the narrow-width effect) against an lvt nfet on pg: lh rises
+* when pg falls under about 0.2 V at ff_hot, 0.27 V at tt and 0.35 V at
+* ss_cold, which a falling supply reaches near 1.2, 1.35 and 1.5 V. pg gets
+* there only when the supply no longer lets the OTA's M6 hold pg up, so the M7
+* sink runs it down and the mirror climbs over Iop, or when the OTA winds pg
+* to VSS in a deep dip. In normal operation pg is 0.46 V
 * (ss_cold, 1.62 V) or higher, and a 1.4 V dip at tt keeps pg at 0.32 V.
 * MLU has no switch at its source: a source that steps to VDD at the release
 * kicked pg through MLU's gate and raised the EN overshoot at ff, -20 C from
@@ -123,16 +125,21 @@ XMLK lh park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 
 
 * DUMP LATCH
 * dpb = NOR2(lh, dp), dp = NOR3(dpb, z, enb): set by lh, cleared by z or EN low
+* dp rises through a weak MDC3 (W0.5 L8) into the gate of MDE, about 0.5 us,
+* so one time step cannot carry it over. With minimum devices the latch
+* flipped to set at the release of an EN start (ss_cold, RANGE high) with lh
+* at VSS, and dumped a good start.
 XMDA1 da1 lh vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMDA2 dpb dp da1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMDB1 dpb lh vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMDB2 dpb dp vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMDC1 dc1 dpb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMDC2 dc2 z dc1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
-XMDC3 dp enb dc2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
+XMDC3 dp enb dc2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMDD1 dp dpb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMDD2 dp z vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMDD3 dp enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMDE vss dp vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 
 * DUMP PULL-UP
 * pg to VDD while dp is set. The latch is not re-armed here: a re-arm with the
@@ -146,7 +153,8 @@ XMDP pg dpb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=
 
 * LATCH, minimum logic (pfets W1 L0.5, nfets W0.5 L0.5)
 * relg = NOR3(o, enb, z): high when the comparator decides, enabled, current on
-* q = NOR2(relg, qb), qb = NOR3(enb, z, q): q set by relg, cleared by EN low or z
+* q = NOR2(relg, qb), qb = NOR3(enb, z, q): q high is armed; relg clears q,
+* EN low or z sets it
 * parkb = not q, park = not parkb
 XMRA1 ra1 o vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMRA2 ra2 enb ra1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
