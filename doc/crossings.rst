@@ -111,4 +111,30 @@ These are listed in signoff/pending as items outside CI. tc_body meets 60 ppm/C 
 
 ``make ramp1ms`` (tt, ss_cold and ff_hot, both ranges): VREF settles within 1 % of its final value by the end of the ramp in every run (t_ramp1ms_us 0) and stays there (t_ramp1ms_peak_pct at most 0.018 %). While the supply is still rising VREF overshoots its final value by 48.6 % at tt, 61.4 % at ss_cold and 30.0 % at ff_hot (vref_peak_pct, worst range): the OTA winds pg down while the mirror has no headroom at low supply, the case that the start-up's rule 5 (lost-headroom re-arm, not built) is meant to cover. No row judges it; it is listed in signoff/pending.
 
-``make mismatch`` was started on the same commit and had not finished when this record was written, so no mismatch figure is recorded here; the 30-seed sigma row in CI gives 1.36 %.
+``make mismatch SWEEP_JOBS=6`` ran on commit fe633cd, the circuit before the OTA's park followed EN, the Miller switch, the vbn filter and the lost-headroom re-arm (300 samples of op at tt in each range, the drawn core extracted). Of the 600 samples 596 settled near the nominal VREF, and their sigma over mean is 1.36 % with RANGE low and 1.38 % with RANGE high, under the 2 % of the sigma row. Four did not, and the script's own table, which counts every sample, reads 12.97 and 15.65 % and fails the target:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - VREF (V)
+     - supply current (uA)
+     - reading
+   * - RANGE low, seed 210
+     - -0.728
+     - -11351
+     - a res_xhigh_po string on a solution far from any physical one
+   * - RANGE high, seed 35
+     - 2.526
+     - -2569
+     - as seed 210
+   * - RANGE high, seed 120
+     - -0.795
+     - 4.65
+     - the output cascode's drop reads 1.73 V, as seed 210
+   * - RANGE high, seed 227
+     - 0.343
+     - 1.63
+     - a plausible state with the mirror at about two thirds of its current, not yet explained
+
+The run has not been repeated on the present circuit, so the sample counts stand for the earlier one only (signoff/pending, mismatch_300).
