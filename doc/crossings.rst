@@ -107,7 +107,14 @@ Besides the misses that CI also shows (overshoot after the hand-over, the dips, 
 - The phase margin at ff, 85 C, 1.62 V is 54.6 deg, under 55.
 - The gain margin is 9.83 to 9.91 dB at ss with low R and at ff cold, under the 10 dB project row.
 
-These are listed in signoff/pending as items outside CI. tc_body meets 60 ppm/C at every crossing (47.3 ppm/C at ff_hot_high_rc) with every point settled.
+These were rerun on the present circuit (commit 6d357df, the OTA's park following EN, the Miller switch, the vbn filter and the lost-headroom re-arm), one run each with ``signoff sim sweeps/sweeps.toml BENCH --corner CORNER --at range=R --samples 0``:
+
+- loop at ff, 85 C, 1.62 V with RANGE low: phase margin 78.1 deg, gain margin 16.0 dB, vbn_loop_gain 0.134 (met).
+- loop at ss, -20 C with low R and RANGE low: phase margin 79.3 deg, gain margin 11.23 dB, vbn_loop_gain 0.074 (met).
+- startup at ss, -20 C with low R and RANGE low: release 0.66 after the ramp, EN and pulse (the 0.35 was read on the park edge), but the peak after the ramp is 2.93 %; startup_na 37.0 nA.
+- startup at ff, 1.98 V, -20 C: release 0.85 to 0.87 after the ramp and EN in both ranges, but with RANGE low the release after the 1 us EN-low pulse still comes at zero current (0.0003), 0.5 us after EN returns; peak after the ramp 1.14 % (RANGE low); startup_na 35.7 nA.
+
+The OTA tail's headroom at ss, 85 C was not rerun; no change since moved the operating point. The remaining misses are listed in signoff/pending as items outside CI. tc_body meets 60 ppm/C at every crossing (47.3 ppm/C at ff_hot_high_rc) with every point settled.
 
 ``make ramp1ms`` (tt, ss_cold and ff_hot, both ranges): VREF settles within 1 % of its final value by the end of the ramp in every run (t_ramp1ms_us 0) and stays there (t_ramp1ms_peak_pct at most 0.018 %). While the supply is still rising VREF overshoots its final value by 48.6 % at tt, 61.4 % at ss_cold and 30.0 % at ff_hot (vref_peak_pct, worst range): the OTA winds pg down while the mirror has no headroom at low supply, the case that the start-up's rule 5 (lost-headroom re-arm, not built) is meant to cover. No row judges it; it is listed in signoff/pending.
 
