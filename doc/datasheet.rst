@@ -173,8 +173,7 @@ The drawn core (layout/gb_core.tcl, plotted by layout/plot.py from the built GDS
 Known limits
 ------------
 
-- VREF overshoots after the hand-over at ff_hot and at tt with RANGE low (doc/notes/fast_corner_overshoot.rst).
-- The start-up does not re-arm on lost mirror headroom (the plan's rule 5), so a dip to 0.9 to 1.4 V overshoots on recovery.
-- The loop gain through vbn is over the 0.2 rule at crossover (doc/notes/loop_margins_extracted.rst).
+- VREF overshoots after the hand-over at ff_hot and at tt with RANGE low (doc/notes/fast_corner_overshoot.rst), and so does every dip that ends in a start from below.
+- The headroom flag trips on the level of pg, near 1.5 V of supply at ss_cold, so a supply held between about 1.2 and 1.5 V there restarts the core every 20 to 25 us (doc/notes/lost_headroom_rearm.rst).
 - The real-number model is not built.
 - signoff/pending lists every row that is still open, with its figure.
