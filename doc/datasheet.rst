@@ -3,7 +3,7 @@ geoband datasheet
 
 geoband is a current-mode (Banba) bandgap reference for the always-on domain of a low-power MCU on SKY130. It gives 0.6 V or 0.9 V, chosen by RANGE, from a 1.62 to 1.98 V supply, over -20 to 85 C, untrimmed. EN powers every block down and pulls VREF to VSS through the string.
 
-Every figure below comes from the clean-clone run of ``.ci/run`` (commit 7503a56, 75 min of wall time), which simulates the drawn core extracted (capacitance only) with the other blocks as schematics. Rows that are not met are listed in signoff/pending with their figures.
+Every figure below comes from the clean-clone run of ``.ci/run`` (commit 7503a56, 75 min of wall time), which simulates the drawn core extracted (capacitance only) with the other blocks as schematics. The circuit has changed since (the OTA's park following EN, the Miller switch, the vbn filter and the lost-headroom re-arm); the README's results table gives the figures of the clean-clone run at f683f2b, and this table has not been redone from it yet. Rows that are not met are listed in signoff/pending with their figures.
 
 Pins
 ----

@@ -21,24 +21,26 @@ Two pnp_05v5 branches at a 1:8 emitter ratio are each shunted by a res_xhigh_po 
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` at commit 7503a56: every bench simulates the drawn core extracted (capacitance only, from layout/gb_core.tcl) with the other blocks as schematic transistors with junction areas. Figures are the worst over both ranges. signoff/pending holds every row that is not met, with its figure; doc/datasheet.rst has the rest and doc/crossings.rst the corners outside CI.
+Figures from the clean-clone run of `.ci/run` at commit f683f2b: every bench simulates the drawn core extracted (capacitance only, from layout/gb_core.tcl) with the other blocks as schematic transistors with junction areas. Figures are the worst over both ranges. signoff/pending holds every row that is not met, with its figure; doc/datasheet.rst has the rest and doc/crossings.rst the corners outside CI.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
 | VREF error (%) | -0.30 | -0.28 | -0.56 | ±1 at tt, ±2.5 | met |
-| VREF sigma over mean, 30 seeds (%) | 1.36 | | | 2 at tt | met |
-| supply current (uA) | 2.52 | | | 4 at tt | met |
-| power-down current (nA) | | | 0.54 | 50 at ff_hot | met |
-| box TC (ppm/C) | 17.1 | 18.4 | 16.1 | 60 (30 stretch at tt) | met |
-| box TC with the resistor body TC (ppm/C) | 44.3 | 44.9 | 43.2 | project rows 60 (30 stretch at tt) | met, stretch not met |
-| PSRR at 1 kHz (dB) | 63.1 | 51.5 | 66.9 | 40 (55 stretch at tt) | met |
-| loop phase margin (deg) | 63.9 | 69.9 | 56.2 | 55 | met |
-| loop gain margin (dB) | 11.35 | 10.36 | 10.50 | project row 10 | met |
-| start-up after a 10 us ramp (us) | 21.8 | 36.1 | 15.0 | 50 | met |
-| start-up after EN (us) | 22.0 | 32.8 | 16.9 | 50 | met |
-| release current over Iop | 0.47 to 0.63 | 0.59 to 0.60 | 0.70 to 0.71 | project rows 0.5 to 0.9 | not met at tt, RANGE low, after the pulse |
-| overshoot after ramp, EN or pulse (%) | 3.38 | 0.88 | 7.01 | project rows 1 | met at ss_cold only |
-| overshoot after the dips (%) | 14.1 | 26.0 | 19.2 | project rows 1 | not met |
+| VREF sigma over mean, 30 seeds (%) | 3.98 | | | 2 at tt | not met (one seed, RANGE high) |
+| supply current (uA) | 2.55 | | | 4 at tt | met |
+| power-down current (nA) | | | 0.60 | 50 at ff_hot | met |
+| box TC (ppm/C) | 17.1 | 18.7 | 16.1 | 60 (30 stretch at tt) | met |
+| box TC with the resistor body TC (ppm/C) | 44.3 | 44.6 | 43.2 | project rows 60 (30 stretch at tt) | met, stretch not met |
+| PSRR at 1 kHz (dB) | no value | 50.9 | 68.7 | 40 (55 stretch at tt) | not judged at tt, ff_hot RANGE low (false operating point) |
+| loop phase margin (deg) | 86.9 | 90.6 | 79.6 | 55 | met |
+| loop gain margin (dB) | 13.02 | 10.74 | 15.52 | project row 10 | met |
+| vbn loop gain at crossover | 0.096 | 0.068 | 0.130 | project row 0.2 | met |
+| start-up after a 10 us ramp (us) | 32.6 | 46.4 | 22.4 | 50 | met |
+| start-up after EN (us) | 32.1 | 42.6 | 24.4 | 50 | met; one of 60 seeds at ss_cold does not settle |
+| release current over Iop | 0.70 to 0.71 | 0.67 | 0.79 to 0.80 | project rows 0.5 to 0.9 | met |
+| start-up current once released (nA) | 27.6 | 31.9 | 46.2 | project row 50 | met |
+| overshoot after ramp, EN or pulse (%) | 2.81 | 1.96 | 4.15 | project rows 1 | not met |
+| overshoot after the dips (%) | 3.16 | 1.92 | 4.38 | project rows 1 | not met; the 1.2 V dip at tt, RANGE low, not recovered in 70 us |
 
 ## Fresh machine
 
@@ -55,22 +57,22 @@ The project needs ngspice 45, xschem, Magic, netgen and KLayout, Python 3 with N
 
 ## Bench times
 
-Wall time of one run of each bench in the clean-clone CI run (median over its corners and ranges; eight runs side by side with another three on the machine, so a run alone is faster):
+Wall time of one run of each bench in the clean-clone CI run at f683f2b (median over its corners and ranges; eight runs side by side, so a run alone is faster):
 
 | bench | seconds | runs in CI |
 |---|---|---|
-| op | 135 | 6, and 60 mismatch seeds |
-| pd | 18 | 2 |
-| startup | 249 | 8 (two at ff_hot with -20 C) |
-| start_seed | 90 | 60 mismatch seeds |
-| start_x0 | 135 | 6 |
-| dip | 498 | 6 |
-| psrr | 107 | 6 |
-| loop | 183 | 6 |
-| tc | 930 | 6 |
-| tc_body | 1142 | 6 |
+| op | 156 | 6, and 60 mismatch seeds |
+| pd | 13 | 2 |
+| startup | 169 | 8 (two at ff_hot with -20 C) |
+| start_seed | 60 | 60 mismatch seeds |
+| start_x0 | 68 | 6 |
+| dip | 335 | 6 |
+| psrr | 93 | 6 |
+| loop | 147 | 6 |
+| tc | 1026 | 6 |
+| tc_body | 814 | 6 |
 
-The spec check took 4251 s and the planted fault 204 s. The whole `.ci/run` took 75 minutes of wall time with the verdict SIGNOFF OPEN (the drawn core's own configuration SIGNOFF PASS). tc and tc_body, twelve power-ups each on the extracted core, set the wall time, which is well over the 30 minutes aimed at.
+The spec check took 3550 s. The whole `.ci/run` took 63 minutes of wall time with the verdict SIGNOFF FAIL before signoff/pending was brought up to the run's misses (the drawn core's own configuration SIGNOFF PASS); with the list as committed the same run gives SIGNOFF OPEN. tc and tc_body, twelve power-ups each on the extracted core, set the wall time, which is well over the 30 minutes aimed at.
 
 ## Layout of the repository
 
