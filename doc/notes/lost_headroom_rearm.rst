@@ -192,5 +192,4 @@ Open
 - The flag's copy draws 27 to 32 nA (a DC operating point of the flag with pg at its settled value, which matches idd at tt going from 2.52 to 2.547 uA). startup_na now sums it and the dump pull-up.
 - At ss_cold the flag trips near 1.5 V, 0.12 V under the lowest supply. A weaker copy (three W0.5 L20 in series) is the next step for both this margin and the draw. It was not tried.
 - The flag reads the level of pg, not a leg's headroom, so its trip is a supply: near 1.5 V at ss_cold, 1.35 V at tt and 1.15 to 1.2 V at ff_hot (reading and hand arithmetic of the design review, not a run). Below it a release is followed by a dump at once, so a supply held between about 1.2 and 1.5 V at ss_cold makes the start-up cycle every 20 to 25 us, and a 1 ms ramp crosses that band in about 185 us. The 1.4 and 1.5 V dips at ss_cold keep headroom on every leg and are still dumped. A flag on vcp at its floor and the output cascode's drop, tripping under the lowest supply at which the start-up can release, is the fix we see (design review R5-1, R5-2).
-- In the clean-clone run at f683f2b three cases did not come back: the 1.2 V dip at tt with RANGE low (not within 70 us), the start after the 1 us EN-low pulse at ff, 1.98 V, -20 C with RANGE low (not within 79 us, no row judges it), and seed 14 of start_seed at ss_cold with RANGE high. Copies of the first two decks with more nodes saved, run in plain ngspice, recovered in about 20 us and 19 us, with the latches in their expected states. The outcome depends on the time steps, so some latch or flag in the start-up decides on a margin that the solver can tip. Finding which one (the saved nodes dp, lh, z, o and park of the failing runs) is the next step.
-- Two more failures appeared in the same run, neither investigated yet. Seed 1 of the op bench's 30 at tt with RANGE high settled at VREF 0.710 V with 8.7 uA of supply current (the others 0.873 to 0.917 V), so the sigma row reads 3.98 %. The psrr bench gave no value at tt in both ranges and at ff_hot with RANGE low: its operating point, seeded from the power-up's final state, landed at VREF 0.14 V while the power-up settled at 0.598 V (at tt with RANGE low), which points at a start-up state that the operating point does not hold, such as the dump latch or the slow hold.
+- In the clean-clone run at f683f2b three cases did not come back (the 1.2 V dip at tt with RANGE low, the start after the 1 us EN-low pulse at ff, 1.98 V, -20 C with RANGE low, and seed 14 of start_seed at ss_cold with RANGE high), and seed 1 of the op bench at tt with RANGE high settled at VREF 0.710 V with 8.7 uA. All four were the release latch stopping at mid-rail, not this flag (release_latch_race.rst). The psrr bench's false operating point was caused by floating fast-pull nodes (floating_nodes_released.rst).
