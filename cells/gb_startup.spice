@@ -68,6 +68,9 @@ XMFR f park vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 XMFZ1 fn1 parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMFZ2 fn2 parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMKZ kf parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+* and with EN low, when nkd has stepped to VSS as at a release
+XMFE1 fn1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMFE2 fn2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * CASCODE HOLD: hold = park, so vcp sits at VSS for the whole kick
 * hold rises slowly (MHA1 L20 into the 0.5 pF gate of MHC), so at a re-arm
@@ -118,34 +121,21 @@ XMZN z va vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 * z high with EN low, so no latch input floats
 XMZE z en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
-* HEADROOM FLAG, held off while armed
-* pg is compared with a level near the bottom of the M7 sink's range (M7
-* keeps 95 % of its current down to 0.11 to 0.12 V), which pg reaches only
-* once the OTA has lost it. MLS (lvt) has its source on pg and its gate on
-* the diode MLD (regular nfet, an eighth of the W/L of MLS), and both run
-* from pfet copies of the mirror (W0.5 L20, 27 to 32 nA at Iop). lhb falls
-* when pg is under the lvt-to-regular threshold step plus VT ln 8: 0.15 to
-* 0.17 V at every corner with a supply of 1.2 to 1.3 V. The trip follows the
-* difference of two thresholds, not either one, so it does not rise at
-* ss_cold.
+* HEADROOM FLAG, held low while armed
+* A pfet copy of the mirror (gate pg, W0.5 L20: 27 to 32 nA at Iop, a 20th
+* of a leg with the narrow-width effect) against an lvt nfet on pg: lh rises
+* when pg falls under about 0.2 V at ff_hot, 0.27 V at tt and 0.35 V at
+* ss_cold, which a falling supply reaches near 1.2, 1.35 and 1.5 V. pg gets
+* there only when the supply no longer lets the OTA's M6 hold pg up, so the M7
+* sink runs it down and the mirror climbs over Iop, or when the OTA winds pg
+* to VSS in a deep dip. In normal operation pg is 0.46 V
+* (ss_cold, 1.62 V) or higher, and a 1.4 V dip at tt keeps pg at 0.32 V.
 * MLU has no switch at its source: a source that steps to VDD at the release
 * kicked pg through MLU's gate and raised the EN overshoot at ff, -20 C from
-* 0.89 to 1.28 %. nd is held at VSS while armed instead, so MLS cannot feed
-* pg during the kick.
-XMLU nd pg vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMLD nd nd vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
-XMLZ nd park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMLS lhb nd pg vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0
-* MLL carries current only while MLS is on, so in normal operation MLU is
-* the flag's only supply branch
-XMLL lhb pg vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMLK lhb parkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-* lh is also held by an nfet, because on a supply ramp MLK cannot pull lhb
-* up until VDD passes a pfet threshold, and lh rose to 0.77 V at 0.98 V
-* (ss_cold) with MLK alone
-XMLKN lh park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMLIP lh lhb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
-XMLIN lh lhb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+* 0.89 to 1.28 %.
+XMLU lh pg vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+XMLN lh pg vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0
+XMLK lh park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * DUMP LATCH
 * dpb = NOR2(lh, dp), dp = NOR3(dpb, z, enb): set by lh, cleared by z or EN low

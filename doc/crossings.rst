@@ -80,6 +80,36 @@ benches/ramp1ms.sp is the startup bench's circuit with the supply ramped from 0 
 Results
 -------
 
+Rerun at 51238b0
+~~~~~~~~~~~~~~~~
+
+``make crossings`` was run again in a clean clone of commit 51238b0 (the release latch held until hold falls, doc/notes/release_latch_race.rst; the headroom flag still on pg's level). It printed 330 figures met, 80 missed and 250 without a row, with no failed run. Every release_iop and pull_iop is inside its row at every crossing (0.66 to 0.86 after the ramp, EN and pulse), so the two zero-current releases at ff, 1.98 V, -20 C are gone, and every phase margin, gain margin (10.89 dB worst, ff_cold) and vbn_loop_gain is met. The misses, worst figure and range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - rows missed (worst figure, range)
+   * - ss_hot
+     - hr_tail 45.3 mV (both), ramp_peak 3.38 % (0), en_peak 4.33 % (0), pulse_peak 4.70 % (0), x0_peak 2.72 % (0), dip09 50.7 us (0), dip09_peak 4.71 % (0), dip12_peak 4.75 % (0), dip13_peak 2.53 % (1), dip14_peak 1.77 % (1), dip_mirror_peak 1.07 (1)
+   * - ff_hot_low_supply
+     - ramp_peak 4.04 % (0), en_peak 5.24 % (0), pulse_peak 6.03 % (0), x0_peak 3.12 % (0), dip09_peak 6.03 % (0), dip12_peak 6.06 % (0), dip_mirror_peak 1.09 (0)
+   * - ff_cold
+     - ramp_peak 1.20 % (0), x0_peak 1.04 % (0), dip09_peak 1.16 % (0), dip_mirror_peak 1.08 (1)
+   * - ss_cold_low_rc
+     - ramp_peak 3.10 % (0), en_peak 3.18 % (0), pulse_peak 3.34 % (0), x0_peak 2.07 % (0), dip09_peak 3.30 % (0), dip12_peak 2.62 % (0), dip13_peak 3.34 % (0), dip14_peak 3.35 % (0), dip15_peak 2.80 % (0), dip_mirror_peak 1.07 (0)
+   * - ff_hot_high_rc
+     - ramp_peak 1.94 % (0), en_peak 2.69 % (0), pulse_peak 3.23 % (0), x0_peak 2.12 % (0), dip09_peak 4.05 % (0), dip12_peak 7.05 % (1), dip13_peak 5.81 % (0), dip14_peak 5.09 % (0), dip15_peak 4.31 % (0), dip_mirror_peak 1.12 (0)
+
+The overshoot after the hand-over and the dip peaks are the misses that CI shows too. Two are the crossings' own: the OTA tail's headroom at ss, 85 C (45.3 mV against 50 mV, unchanged), and the recovery after the 0.9 V dip at ss, 85 C with RANGE low, 50.7 us against 50 us. Later commits add MFE1 and MFE2 (two nfets that hold the fast pull's stack nodes at VSS with EN low) and change no other device, so these figures were not rerun.
+
+``make ramp1ms`` at 51238b0: VREF is within 1 % of its final value at the end of the ramp in every run (t_ramp1ms_us 0), with peaks while the supply rises of 3.94 % (tt), 1.67 % (ss_cold) and 7.95 % (ff_hot), worst range, against 48.6, 61.4 and 30.0 % before the lost-headroom re-arm. At ss_cold with RANGE low VREF rose to 0.31 V, fell to 0.03 V at 825 us (supply 1.34 V), rose again and fell at 950 us (1.54 V), and settled from 975 us: the start-up was dumped twice on the way up, the cycling of design review R5-1, shown here by a run for the first time.
+
+``make ramp1ms`` at de6cc74, with a headroom flag on the threshold step between an lvt and a regular nfet: VREF again within 1 % at the end of every ramp, but its peaks while the supply rises were 48.8 % (ss_cold), 19.3 % (tt) and 12.6 % (ff_hot). At ss_cold with RANGE low VREF reached 0.89 V at 850 us (supply 1.38 V): the start-up released near 1.3 V, the OTA could not hold pg, and that flag did not trip before the OTA wound up. The flag was withdrawn (doc/notes/headroom_flag_level.rst), so the figures at 51238b0 stand for the start-up as built.
+
+Runs on commit 1d620e8
+~~~~~~~~~~~~~~~~~~~~~~
+
 Runs on commit 1d620e8, in a clean clone, with gb_core extracted. That commit differs from the one CI judged last (7503a56) only in the op bench's step limit, 100 ns there and 50 ns now (doc/notes/string_runaway_in_a_seed.rst). The tables list the misses; every other row judged at a crossing is met. The full tables are what ``make crossings`` and ``make ramp1ms`` print.
 
 ``make crossings`` printed 326 figures met, 84 missed and 250 without a row, with no failed run. The worst miss of each row at each crossing, and the range (0 low, 1 high) where it falls:
@@ -107,7 +137,7 @@ Besides the misses that CI also shows (overshoot after the hand-over, the dips, 
 - The phase margin at ff, 85 C, 1.62 V is 54.6 deg, under 55.
 - The gain margin is 9.83 to 9.91 dB at ss with low R and at ff cold, under the 10 dB project row.
 
-These were rerun on the present circuit (commit 6d357df, the OTA's park following EN, the Miller switch, the vbn filter and the lost-headroom re-arm), one run each with ``signoff sim sweeps/sweeps.toml BENCH --corner CORNER --at range=R --samples 0``:
+These were rerun at commit 6d357df (the OTA's park following EN, the Miller switch, the vbn filter and the lost-headroom re-arm), one run each with ``signoff sim sweeps/sweeps.toml BENCH --corner CORNER --at range=R --samples 0``:
 
 - loop at ff, 85 C, 1.62 V with RANGE low: phase margin 78.1 deg, gain margin 16.0 dB, vbn_loop_gain 0.134 (met).
 - loop at ss, -20 C with low R and RANGE low: phase margin 79.3 deg, gain margin 11.23 dB, vbn_loop_gain 0.074 (met).

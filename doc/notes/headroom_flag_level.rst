@@ -1,7 +1,7 @@
-Headroom flag level
-===================
+Headroom flag on a threshold step (withdrawn)
+=============================================
 
-The headroom flag compares pg with a fixed level near the bottom of the M7 sink's range, where pg goes only once the OTA has lost it. MLS, an lvt nfet, has its source on pg and its gate on nd, the drain of MLD, a diode-connected regular nfet. MLD has an eighth of the W/L of MLS. MLU, a pfet copy of the mirror (W0.5 L20, 27 to 32 nA at Iop), feeds MLD, and a second copy, MLL, is the load of MLS, so the two currents stay in ratio at any supply. In weak inversion the current of MLS is set by its source, so MLS outdraws MLL once pg falls under the threshold step between the two device types plus VT ln 8. lhb then falls, and lh, its inverse, sets the dump latch, which is unchanged. The trip does not depend on the absolute threshold, so it moves by 20 mV or less over the corners.
+This flag was built to close design review R5-1 and R5-2 and was withdrawn after the runs under Withdrawn below; the start-up keeps the flag on pg's level (doc/notes/lost_headroom_rearm.rst). It compared pg with a fixed level near the bottom of the M7 sink's range, where pg goes only once the OTA has lost it. MLS, an lvt nfet, has its source on pg and its gate on nd, the drain of MLD, a diode-connected regular nfet. MLD has an eighth of the W/L of MLS. MLU, a pfet copy of the mirror (W0.5 L20, 27 to 32 nA at Iop), feeds MLD, and a second copy, MLL, is the load of MLS, so the two currents stay in ratio at any supply. In weak inversion the current of MLS is set by its source, so MLS outdraws MLL once pg falls under the threshold step between the two device types, divided by the slope factor n because MLS has its body at VSS, plus VT ln 8. lhb then falls, and lh, its inverse, sets the dump latch, which is unchanged. The trip does not depend on the absolute threshold, so it moved by 20 mV or less over the corners.
 
 While armed, MLZ holds nd at VSS and MLK holds lhb at VDD, so MLS cannot feed pg during the kick. After the release nd reaches 90 % of its level in 0.8 us (startup copy of attempt 1 at ss_cold with RANGE high). MLKN, an nfet on park, also holds lh low, because MLK cannot pull lhb up on a supply ramp until VDD passes a pfet threshold. In normal operation lhb sits at VDD and MLL carries no current, so MLU is the flag's only supply branch, and the startup bench already counts it.
 
@@ -216,12 +216,35 @@ Figures come from ``signoff sim`` runs of one bench at one corner, except where 
      - three releases in each run. From 10 us on, lh under 1 mV, lhb over 1.97 V and dp under 8 mV. On the ramp lh reached 0.13 V (85 C) and 0.26 V (-20 C)
      - kept
 
-Open
-----
+Withdrawn
+---------
+
+A design review of the flag (R6-1) worked out that the OTA loses pg near 1.37 V at ss_cold and 1.27 V at tt, where x reaches the tail, while a held pg reaches the trip only under about 1.32 and 1.24 V. A dip into that band winds the OTA up and does not trip. Runs on copies of the CI dip decks with the sign-off tool's start-up file, the dips moved into the band, RANGE low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, dips (V)
+     - peaks, flag on pg's level (%)
+     - peaks, threshold-step flag (%)
+     - mirror peak (Iop)
+   * - ss_cold, 1.30 1.33 1.35 1.37 1.40
+     - 1.96, 1.94, 1.93, 1.91, 1.91
+     - 2.05, 2.01, 11.8, 6.73, 1.83
+     - 1.09 against 1.49
+   * - tt, 1.20 1.23 1.25 1.27 1.30
+     - 3.02, 2.90, 2.84, 2.82, 2.76
+     - 3.37, 3.32, 3.23, 4.75, 1.98
+     - 1.05 against 1.35
+
+``make ramp1ms`` with the threshold-step flag (commit de6cc74) gave VREF peaks while the supply rises of 48.8 % at ss_cold, 19.3 % at tt and 12.6 % at ff_hot (worst range), against 1.67, 3.94 and 7.95 % with the flag on pg's level at 51238b0. The flag on pg's level trips before the OTA loses pg at every corner, so its cost is a restart in dips that the OTA would hold and cycling while the supply sits low at ss_cold (R5-1, R5-2), both bounded. The threshold-step flag traded that for wind-up in a band that every slow ramp crosses, so it was withdrawn. A trip on x nearing the OTA's tail, which comes before the loss, remains the fix we see; it needs x and the tail brought out of the drawn core.
+
+What this flag left open
+------------------------
 
 - The held dips at 1.3 to 1.4 V leave VREF high when the supply returns, because the OTA's first stage is near the end of its range during the dip, which the flag cannot see. dip14_peak reads 1.83 % (RANGE low) and 2.33 % (RANGE high) at ss_cold, and dip13_peak 2.85 % at tt with RANGE high.
 - The dips that end in a start from below overshoot as that start does, 2.1 % at ss_cold, 3.4 % at tt and 4.5 % at ff_hot with RANGE low. At ss_cold with RANGE high the 0.9 and 1.2 V dips read 1.06 and 1.05 % (1.00 and 0.98 % at 51238b0).
 - dip_mirror_peak reads 1.136 Iop at tt, from the 1.3 V dip that the flag no longer dumps.
 - The 1.2 V dip at ff_hot does not re-arm (see above).
 - At tt with RANGE high VREF leaves the 1 % band for 6 ns after the 1.5 V dip. ``signoff sim`` took the 0.006 us for a unit error and reported the dip15 row as not measured, so the dip bench now declares its recovery times as printed in microseconds (``as_printed``).
-- Not run on this circuit: the startup bench at tt, at ss_cold with RANGE low and at ff_hot with RANGE high, the pd, psrr and loop benches, the crossings and ``make ramp1ms``.
+- Not run with this flag: the startup bench at tt, at ss_cold with RANGE low and at ff_hot with RANGE high, the pd, psrr and loop benches, and the crossings.
