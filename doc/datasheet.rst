@@ -174,6 +174,6 @@ Known limits
 ------------
 
 - VREF overshoots after the hand-over at ff_hot and at tt with RANGE low (doc/notes/fast_corner_overshoot.rst), and so does every dip that ends in a start from below.
-- The headroom flag trips on the level of pg, near 1.5 V of supply at ss_cold, so a supply held between about 1.2 and 1.5 V there restarts the core every 20 to 25 us by the design review's hand arithmetic, not yet simulated (doc/notes/lost_headroom_rearm.rst).
+- The headroom flag trips on the level of pg, near 1.5 V of supply at ss_cold, so a supply held between about 1.2 and 1.5 V there restarts the core every 20 to 25 us (the design review's hand arithmetic). On a 1 ms supply ramp at ss_cold the core was restarted twice, at 1.34 and 1.54 V, and VREF was within 1 % at the end of the ramp (``make ramp1ms`` at 51238b0, doc/crossings.rst).
 - The real-number model is not built.
 - signoff/pending lists every row that is still open, with its figure.
