@@ -60,17 +60,6 @@ XMFIP fb f vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 XMFIN fb f vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMKF pg nkd kf vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 XMKFS kf fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
-* released: f at VDD and the stack nodes at VSS
-* Left floating, the gates' falling edge at the release pushed fn1, fn2 and kf
-* to -0.2 V and f drifted from VDD on leakage, so a DC solution seeded from a
-* settled run did not converge and the fast-pull inverter could draw current.
-XMFR f park vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
-XMFZ1 fn1 parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMFZ2 fn2 parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMKZ kf parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-* and with EN low, when nkd has stepped to VSS as at a release
-XMFE1 fn1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
-XMFE2 fn2 enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * CASCODE HOLD: hold = park, so vcp sits at VSS for the whole kick
 * hold rises slowly (MHA1 L20 into the 0.5 pF gate of MHC), so at a re-arm
@@ -98,11 +87,8 @@ XMCL o pld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMC1 o vb ct vss sky130_fd_pr__nfet_01v8_lvt W=5.5 L=4 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.025 nrs=0.025 sa=0 sb=0 sd=0
 XMC2A vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
 XMC2B vdd e2 ct vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0
-* o held high once hold has fallen and with EN low
-* Not on park: park falls while q is still near mid-rail, and ending the reset
-* of q there left the latch balanced at 0.72 V with the OTA parked (one
-* mismatch seed at tt). hold falls after park, so relg resets q to VSS first.
-XMCO o hold vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
+* o held high once released, so the comparator cannot act again, and with EN low
+XMCO o park vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 XMCE o en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.28 nrs=0.28 sa=0 sb=0 sd=0
 
 * ZERO-CURRENT FLAG z, re-arms the start-up
@@ -197,7 +183,6 @@ XMI2N park parkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.
 * first-stage output at 0 V in power-down cannot drag pg through the switch.
 XMPCA1 parkcb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMPCA2 parkcb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
-* series nfets at W1, so the NAND pulls down as one W0.5 nfet
 XMPCB1 parkcb q pcn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMPCB2 pcn en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 XMPCIP parkc parkcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
