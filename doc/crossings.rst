@@ -101,7 +101,7 @@ Rerun at 51238b0
    * - ff_hot_high_rc
      - ramp_peak 1.94 % (0), en_peak 2.69 % (0), pulse_peak 3.23 % (0), x0_peak 2.12 % (0), dip09_peak 4.05 % (0), dip12_peak 7.05 % (1), dip13_peak 5.81 % (0), dip14_peak 5.09 % (0), dip15_peak 4.31 % (0), dip_mirror_peak 1.12 (0)
 
-The overshoot after the hand-over and the dip peaks are the misses that CI shows too. Two are the crossings' own: the OTA tail's headroom at ss, 85 C (45.3 mV against 50 mV, unchanged), and the recovery after the 0.9 V dip at ss, 85 C with RANGE low, 50.7 us against 50 us. Later commits add MFE1 and MFE2 (two nfets that hold the fast pull's stack nodes at VSS with EN low) and change no other device, so these figures were not rerun.
+The overshoot after the hand-over and the dip peaks are the misses that CI shows too. Two are the crossings' own: the OTA tail's headroom at ss, 85 C (45.3 mV against 50 mV, unchanged), and the recovery after the 0.9 V dip at ss, 85 C with RANGE low, 50.7 us against 50 us. That start-up is not the landed one: its release-latch fix showed new failures in the clean-clone run at 023fc9a, and the landed start-up is that of f683f2b (doc/notes/release_latch_race.rst). The crossings were not rerun on it.
 
 ``make ramp1ms`` at 51238b0: VREF is within 1 % of its final value at the end of the ramp in every run (t_ramp1ms_us 0), with peaks while the supply rises of 3.94 % (tt), 1.67 % (ss_cold) and 7.95 % (ff_hot), worst range, against 48.6, 61.4 and 30.0 % before the lost-headroom re-arm. At ss_cold with RANGE low VREF rose to 0.31 V, fell to 0.03 V at 825 us (supply 1.34 V), rose again and fell at 950 us (1.54 V), and settled from 975 us: the start-up was dumped twice on the way up, the cycling of design review R5-1, shown here by a run for the first time.
 

@@ -192,4 +192,4 @@ Open
 - The flag's copy draws 27 to 32 nA (a DC operating point of the flag with pg at its settled value, which matches idd at tt going from 2.52 to 2.547 uA). startup_na now sums it and the dump pull-up.
 - At ss_cold the flag trips near 1.5 V, 0.12 V under the lowest supply. A weaker copy (three W0.5 L20 in series) would move the trip by only about 30 mV and was not tried. A flag on the threshold step between an lvt and a regular nfet, tripping at 0.15 to 0.17 V at every corner, was built and withdrawn, because it let dips between its trip and the OTA's loss wind up (headroom_flag_level.rst).
 - The flag reads the level of pg, not a leg's headroom, so its trip is a supply: near 1.5 V at ss_cold, 1.35 V at tt and 1.15 to 1.2 V at ff_hot (reading and hand arithmetic of the design review, not a run). Below it a release is followed by a dump at once, so a supply held between about 1.2 and 1.5 V at ss_cold makes the start-up cycle every 20 to 25 us, and a 1 ms ramp crosses that band in about 185 us. The 1.4 and 1.5 V dips at ss_cold keep headroom on every leg and are still dumped. A flag on vcp at its floor and the output cascode's drop, tripping under the lowest supply at which the start-up can release, is the fix we see (design review R5-1, R5-2).
-- In the clean-clone run at f683f2b three cases did not come back (the 1.2 V dip at tt with RANGE low, the start after the 1 us EN-low pulse at ff, 1.98 V, -20 C with RANGE low, and seed 14 of start_seed at ss_cold with RANGE high), and seed 1 of the op bench at tt with RANGE high settled at VREF 0.710 V with 8.7 uA. All four were the release latch stopping at mid-rail, not this flag (release_latch_race.rst). The psrr bench's false operating point was caused by floating fast-pull nodes (floating_nodes_released.rst).
+- In the clean-clone run at f683f2b three cases did not come back (the 1.2 V dip at tt with RANGE low, the start after the 1 us EN-low pulse at ff, 1.98 V, -20 C with RANGE low, and seed 14 of start_seed at ss_cold with RANGE high), and seed 1 of the op bench at tt with RANGE high settled at VREF 0.710 V with 8.7 uA. All four were the release latch stopping at mid-rail, not this flag (release_latch_race.rst). The psrr bench's false operating point was caused by floating fast-pull nodes (floating_nodes_released.rst). Neither fix is in the landed circuit yet.

@@ -7,7 +7,7 @@ The comparator's decision pulls relg high, and relg resets q. The pulse was ende
 
 The earlier hand runs that recovered were not copies of the failing runs: they lacked the sign-off tool's start-up file (`ngbehavior=hsa` and its options), and from the first time step differed from CI. With that file a copy reproduces the CI run point for point, and saving more nodes does not change it.
 
-Fix: MCO's gate moves from park to hold. hold falls only after pk2 has risen (about 0.2 us after park falls), so relg holds q at VSS until the latch has settled, and o is still held high in the released state and with EN low. At a re-arm o is now held high until hold has risen, which keeps the comparator from releasing within the first microsecond of a re-arm.
+Fix, built at 51238b0 and not in the landed circuit (see Not landed below): MCO's gate moves from park to hold. hold falls only after pk2 has risen (about 0.2 us after park falls), so relg holds q at VSS until the latch has settled, and o is still held high in the released state and with EN low. At a re-arm o is now held high until hold has risen, which keeps the comparator from releasing within the first microsecond of a re-arm.
 
 Runs with the sign-off start-up file on copies of the CI decks (gb_startup replaced):
 
@@ -28,3 +28,18 @@ Runs with the sign-off start-up file on copies of the CI decks (gb_startup repla
      - 43.7 us (the seed draws other mismatch for the start-up's devices, which were added)
 
 The same fix changes the start-up's mismatch draws, so seed 1 of the op bench is no longer the same sample; the sigma row is judged on the 30 seeds again.
+
+Not landed
+----------
+
+The clean-clone run of ``.ci/run`` at 023fc9a (this fix, the floating-node fix, and MFE1 and MFE2, which hold fn1 and fn2 at VSS with EN low) met sigma (1.31 %) and psrr at every corner (50.9 dB worst), and the 1.2 V dip at tt came back in 22.4 us, but it showed failures that the run at f683f2b did not:
+
+- dip at ss_cold with RANGE high: after the 0.9 V dip VREF fell to 0.02 V and then rose to 2.48 V, above the supply, the res_xhigh_po string's unphysical solution (string_runaway_in_a_seed.rst), so every dip figure of that run was lost;
+- loop at ss_cold with RANGE high: the power-up settled at VREF 2.016 V, so the bench refused its operating point and pm, gain_margin and vbn_loop_gain got no value;
+- start_seed at ss_cold with RANGE high, sample 2: not settled within 70 us;
+- tc at tt with RANGE low: the 10 C power-up settled at VREF 0.444 V, steady over its last 20 us, so the box TC read 2503 ppm/C.
+
+A copy of the tc deck's 10 C power-up at tt with the sign-off tool's start-up file and the start-up of 023fc9a, with the latch's nodes saved, reproduced 0.444 V and showed the same fault as before: q and qb at 0.717 and 0.723 V, relg low, o high, park low, and parkc high, so the OTA stayed parked. Gating MCO on hold lengthened the reset by the time hold takes to fall, but the reset still ends on a signal that follows q, and q and qb had not left the balance point when hold fell. The fix therefore does not remove the race. The next step is to end the reset only when the latch has settled, from qb through an inverter rather than from q, so that a balanced latch keeps relg high.
+
+The run met 29 of 51 rows against 35 at f683f2b, so the landed start-up is still that of f683f2b, with the fault described above.
+
