@@ -39,7 +39,7 @@ The clean-clone run of ``.ci/run`` at 023fc9a (this fix, the floating-node fix, 
 - start_seed at ss_cold with RANGE high, sample 2: not settled within 70 us;
 - tc at tt with RANGE low: the 10 C power-up settled at VREF 0.444 V, steady over its last 20 us, so the box TC read 2503 ppm/C.
 
-A copy of the tc deck's 10 C power-up at tt with the sign-off tool's start-up file and the start-up of 023fc9a, with the latch's nodes saved, reproduced 0.444 V and showed the same fault as before: q and qb at 0.717 and 0.723 V, relg low, o high, park low, and parkc high, so the OTA stayed parked. Gating MCO on hold lengthened the reset by the time hold takes to fall, but the reset still ends on a signal that follows q, and q and qb had not left the balance point when hold fell. The fix therefore does not remove the race. The next step is to end the reset only when the latch has settled, from qb through an inverter rather than from q, so that a balanced latch keeps relg high.
+A copy of the tc deck's 10 C power-up at tt with the sign-off tool's start-up file and the start-up of 023fc9a, with the latch's nodes saved, reproduced 0.444 V and showed the same fault as before: q and qb at 0.717 and 0.723 V, relg low, o high, park low, and parkc high, so the OTA stayed parked. Gating MCO on hold lengthened the reset by the time hold takes to fall, but the reset still ends on a signal that follows q, and q and qb had not left the balance point when hold fell. The fix therefore does not remove the race. The next step is to end the reset only when the latch has settled, from qb through an inverter rather than from q, so that a balanced latch keeps relg high. That was tried on two copies only (MCO's gate on qbi, an inverter of qb, with the rest of 023fc9a): the 10 C power-up at tt settled at 0.598 V, q fell to VSS and qb rose to VDD within 30 ns of the decision, and relg ended 10 ns after that; the op deck of seed 1 at tt with RANGE high settled at VREF +1.93 % and 2.58 uA (the added devices change that seed's draws for the start-up). It has not been run at the other corners or in CI.
 
 The run met 29 of 51 rows against 35 at f683f2b, so the landed start-up is still that of f683f2b, with the fault described above.
 
