@@ -1,11 +1,11 @@
 Release latch left at mid-rail
 ==============================
 
-In the clean-clone run at f683f2b three cases did not come back: the 1.2 V dip at tt with RANGE low, the start after the 1 us EN-low pulse at ff, 1.98 V, -20 C with RANGE low, and seed 14 of start_seed at ss_cold with RANGE high. Seed 1 of the op bench at tt with RANGE high settled at VREF 0.710 V and 8.7 uA, which set the sigma row to 3.98 %. All four are one fault.
+In the clean-clone run at f683f2b three cases did not come back: the 1.2 V dip at tt with RANGE low, the start after the 1 us EN-low pulse at ff, 1.98 V, -20 C with RANGE low, and seed 14 of start_seed at ss_cold with RANGE high. Seed 1 of the op bench at tt with RANGE high settled at VREF 0.710 V and 8.7 uA, which set the sigma row to 3.98 %. The two with the latch's nodes saved show the fault below; the other two recovered with the fix for it, so we count all four as one fault.
 
-The comparator's decision pulls relg high, and relg resets q. The pulse was ended by park through MCO (o pulled high once park is low), and park follows q through two inverters, so the pulse ended as soon as q crossed the first inverter's threshold. In the failing runs q and qb stopped at 0.72 and 0.71 V: park read released, parkc read armed through its NAND, and the OTA stayed parked with no kick, while the gates on q drew 8.7 uA. A balanced latch with no noise can rest there in a transient with large implicit time steps, so the outcome depended on the step sequence.
+The comparator's decision pulls relg high, and relg resets q. The pulse was ended by park through MCO (o pulled high once park is low), and park follows q through two inverters, so the pulse ended as soon as q crossed the first inverter's threshold. In the seed-1 run q and qb stopped at 0.717 and 0.713 V, and in the 1.2 V dip run q stopped at 0.72 V (qb not saved): park read released, parkc read armed through its NAND, and the OTA stayed parked with no kick, while the gates on q drew 8.7 uA. A balanced latch with no noise can rest there in a transient with large implicit time steps, so the outcome depended on the step sequence.
 
-The earlier hand runs that recovered were not copies of the failing runs: they lacked the sign-off tool's start-up file (`ngbehavior=hsa` and its options), and from the first time step differed from CI. With that file a copy reproduces the CI run point for point, and saving more nodes does not change it.
+The earlier hand runs that recovered were not copies of the failing runs: they lacked the sign-off tool's start-up file (`ngbehavior=hsa` and its options), and from the first time step differed from CI. With that file a copy gives the same figures as the CI run, and a copy that saves more nodes gives the same figures again.
 
 Fix, built at 51238b0 and not in the landed circuit (see Not landed below): MCO's gate moves from park to hold. hold falls only after pk2 has risen (about 0.2 us after park falls), so relg holds q at VSS until the latch has settled, and o is still held high in the released state and with EN low. At a re-arm o is now held high until hold has risen, which keeps the comparator from releasing within the first microsecond of a re-arm.
 
@@ -39,7 +39,7 @@ The clean-clone run of ``.ci/run`` at 023fc9a (this fix, the floating-node fix, 
 - start_seed at ss_cold with RANGE high, sample 2: not settled within 70 us;
 - tc at tt with RANGE low: the 10 C power-up settled at VREF 0.444 V, steady over its last 20 us, so the box TC read 2503 ppm/C.
 
-A copy of the tc deck's 10 C power-up at tt with the sign-off tool's start-up file and the start-up of 023fc9a, with the latch's nodes saved, reproduced 0.444 V and showed the same fault as before: q and qb at 0.717 and 0.723 V, relg low, o high, park low, and parkc high, so the OTA stayed parked. Gating MCO on hold lengthened the reset by the time hold takes to fall, but the reset still ends on a signal that follows q, and q and qb had not left the balance point when hold fell. The fix therefore does not remove the race. The next step is to end the reset only when the latch has settled, from qb through an inverter rather than from q, so that a balanced latch keeps relg high. That was tried on two copies only (MCO's gate on qbi, an inverter of qb, with the rest of 023fc9a): the 10 C power-up at tt settled at 0.598 V, q fell to VSS and qb rose to VDD within 30 ns of the decision, and relg ended 10 ns after that; the op deck of seed 1 at tt with RANGE high settled at VREF +1.93 % and 2.58 uA (the added devices change that seed's draws for the start-up). It has not been run at the other corners or in CI.
+A copy of the tc deck's 10 C power-up at tt with the sign-off tool's start-up file and the start-up of 023fc9a, with the latch's nodes saved, reproduced 0.444 V and showed the same fault as before: q and qb at 0.717 and 0.723 V, relg low, o high, park low, and parkc high, so the OTA stayed parked. Gating MCO on hold lengthened the reset by the time hold takes to fall, but the reset still ends on a signal that follows q, and q and qb had not left the balance point when hold fell. The fix therefore does not remove the race. The next step is to end the reset only when the latch has settled, from qb through an inverter rather than from q, so that a balanced latch keeps relg high. That was tried on two copies only (MCO's gate on qbi, an inverter of qb, with the rest of 023fc9a): the 10 C power-up at tt settled at 0.598 V, q fell to VSS, qb rose to VDD and relg ended within one 20 ns step of the saved waveform; the op deck of seed 1 at tt with RANGE high settled at VREF +1.93 % and 2.58 uA (the added devices change that seed's draws for the start-up). It has not been run at the other corners or in CI.
 
 The run met 29 of 51 rows against 35 at f683f2b, so the landed start-up is still that of f683f2b, with the fault described above.
 
