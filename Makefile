@@ -2,14 +2,12 @@ XSCHEM ?= xschem
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-# Blocks are xschem schematics or hand-written SPICE subcircuits (cells/gb_*.spice).
-# cells/geoband.spice is the top level that the benches include, not a block.
+# Every block is an xschem schematic. cells/geoband.spice is the hand-written
+# top level that the benches include, not a block.
 SCHEMATICS := $(wildcard cells/*.sch)
 SYMBOLS := $(wildcard cells/*.sym)
-SPICE_CELLS := $(filter-out cells/geoband.spice,$(wildcard cells/gb_*.spice))
 NET_DIR := build/netlist
-NETLISTS := $(patsubst cells/%.sch,$(NET_DIR)/%.spice,$(SCHEMATICS)) \
-  $(patsubst cells/%.spice,$(NET_DIR)/%.spice,$(SPICE_CELLS))
+NETLISTS := $(patsubst cells/%.sch,$(NET_DIR)/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM_DIR := build/xschem
@@ -20,7 +18,7 @@ XSCHEM_HOME := $(CURDIR)/$(XSCHEM_DIR)/home
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
-	@test -n "$(SCHEMATICS)$(SPICE_CELLS)" || { echo "no block in cells/" >&2; exit 1; }
+	@test -n "$(SCHEMATICS)" || { echo "no block in cells/" >&2; exit 1; }
 
 # XSCHEM SETUP
 # The kit's rc file is sourced from a generated one that adds cells/ to the
@@ -51,13 +49,6 @@ $(NET_DIR)/%.spice: cells/%.sch $(SCHEMATICS) $(SYMBOLS) $(XSCHEM_RC)
 	  { echo "$@: no device or instance" >&2; exit 1; }
 	@! grep -n 'IS MISSING' $@ >&2 || \
 	  { echo "$@: a symbol is missing" >&2; exit 1; }
-
-# A hand-written block is its own netlist.
-$(NET_DIR)/%.spice: cells/%.spice
-	mkdir -p $(NET_DIR)
-	cp $< $@
-	@grep -Eq '^\.subckt $*( |$$)' $@ || \
-	  { echo "$@: no .subckt $* line" >&2; exit 1; }
 
 # LAYOUT
 # gb_core is drawn by one Magic script from the kit's device generators.

@@ -189,7 +189,7 @@ proc stack {x top rows} {
         lappend diffusions [list $supply [expr {$x + 0.3}] [expr {$y_tap1 + 0.5}]]
         foreach device $devices {
             set l [lindex $device 3]
-            if {$x_device + $l + 1.0 - $x_tap > 14.0} {
+            if {$x_device > $x_tap + 1.2 && $x_device + $l + 1.0 - $x_tap > 14.0} {
                 set x_tap [expr {$x_device - 0.3}]
                 tap $tie $x_tap $y_tap1 [expr {$x_tap + 0.6}] $y_tap2
                 lappend diffusions [list $supply [expr {$x_tap + 0.3}] [expr {$y_tap1 + 0.5}]]
@@ -468,10 +468,16 @@ set park_nfets {
 set pfets [concat {{m6 pfet 15 10 s6 x og}} $park_pfets {{mpg pfet 1 0.5 vdd en pg}}]
 set cursor [stack $block_x $cursor [list [list $pfets 0]]]
 
-set nfets [concat {{m5 nfet 4 8 t5 vbn tail} {m7 nfet 6 8 s7 vbn og}} $park_nfets \
-    {{mvt nfet 1 0.5 vss enb vtop} {mvp nfet 1 0.5 vss enb vtap}
-     {mva nfet 0.5 0.5 vss enb va} {mvb nfet 0.5 0.5 vss enb vb} {mve nfet 0.5 0.5 vss enb e2}}]
+set nfets [concat {{m5 nfet 4 8 t5 vbn tail} {m7 nfet 6 8 s7 vbn og}} $park_nfets]
 set cursor [stack $block_x $cursor [list [list $nfets 0]]]
+
+# EN-LOW PULL-DOWNS
+# Long devices, two rows so that they are no wider than the mirror.
+
+set cursor [stack $block_x $cursor {
+    {{{mvt nfet 1 20 vss enb vtop} {mvp nfet 1 20 vss enb vtap}} 0}
+    {{{mva nfet 0.7 20 vss enb va} {mvb nfet 0.7 20 vss enb vb} {mve nfet 0.7 20 vss enb e2}} 0}
+}]
 
 # MILLER CAPACITOR AND NULLING RESISTOR
 # The capacitor is the schematic's nine 22 um MiM units in parallel. It

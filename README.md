@@ -78,7 +78,7 @@ The spec check took 3550 s, and the whole `.ci/run` 63 minutes of wall time. A c
 
 | path | contents |
 |---|---|
-| cells/ | leaf blocks: xschem schematics (gb_core, gb_ota, gb_cbias, gb_ctl, gb_sel), the hand-written start-up cells/gb_startup.spice, and the hand-written top level cells/geoband.spice |
+| cells/ | the leaf blocks as xschem schematics (gb_core, gb_ota, gb_cbias, gb_startup, gb_ctl, gb_sel) and the hand-written top level cells/geoband.spice |
 | layout/ | the Magic script that draws gb_core (`make layout`) and the script that plots it |
 | benches/ | ngspice testbenches, the measurement code (gbmeasure.py), the command benches |
 | signoff/ | the sign-off configurations (the reference, and the drawn core alone), the locked limits copy and the pending list |
