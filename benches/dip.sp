@@ -39,9 +39,10 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xopen.park) i(erep)
+save v(vref) v(xdut.xopen.park) i(erep) v(vdd) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 tran 50n 580u uic
 wrdata dip.dat v(vref)
+wrdata dip_band.dat v(vdd) v(vref) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 
 * MIRROR CURRENT AND RE-ARMS
 * Iop is the output leg's current settled before the first dip. For each dip

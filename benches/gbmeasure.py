@@ -206,6 +206,39 @@ def measure_settle(table, column, start, nominal, band, valid, stop=None):
     return settle * 1e6, peak, False
 
 
+# SUPPLY BAND
+
+# The res_xhigh_po body has a false solution in which a string node sits far
+# outside the supplies; a run that lands there is not a circuit figure.
+BAND_NODES = ("v(vref)", "v(xdut.xopen.vtop)", "v(xdut.xopen.vtap)", "v(xdut.xopen.va)",
+              "v(xdut.xopen.vb)", "v(xdut.xopen.e2)")
+BAND_MARGIN = 0.3
+
+
+class Excursion:
+    def __init__(self, volts, path=None, node=None, time=None, value=None, supply=None):
+        self.volts = volts
+        self.path = path
+        self.node = node
+        self.time = time
+        self.value = value
+        self.supply = supply
+
+
+def measure_band(table, supply_name, nodes):
+    time = table.real(table.names[0])
+    supply = table.real(supply_name)
+    worst = Excursion(0.0)
+    for node in nodes:
+        signal = table.real(node)
+        excess = np.maximum(signal - (supply + BAND_MARGIN), -BAND_MARGIN - signal)
+        index = int(np.argmax(excess))
+        if excess[index] > worst.volts:
+            worst = Excursion(float(excess[index]), table.path, node, float(time[index]),
+                              float(signal[index]), float(supply[index]))
+    return worst
+
+
 # TEMPERATURE COEFFICIENT
 
 SPEC_COLD = -20.0
@@ -422,6 +455,18 @@ def run_tian(arguments):
             ("ugf_khz", unity_khz)]
 
 
+def run_nonphysical(arguments):
+    worst = Excursion(0.0)
+    for path in arguments.files:
+        excursion = measure_band(read_table(path), arguments.supply, arguments.nodes)
+        if excursion.volts > worst.volts:
+            worst = excursion
+    if worst.volts > 0:
+        print(f"outside the supply band: {worst.node} at {worst.value:.4g} V with the supply at "
+              f"{worst.supply:.4g} V, {worst.time:.4g} s into {worst.path}", file=sys.stderr)
+    return [("nonphysical_mv", worst.volts * 1e3)]
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="gbmeasure",
                                      description="Figures from ngspice wrdata files.")
@@ -465,6 +510,13 @@ def build_parser():
     tian.add_argument("--load", default="v(pg)")
     tian.add_argument("--probe", default="i(vprobe)")
     tian.set_defaults(handler=run_tian)
+
+    band = commands.add_parser("nonphysical",
+                               help="how far VREF and the string's nodes left VSS - 0.3 V to VDD + 0.3 V")
+    band.add_argument("files", nargs="+", help="transient runs; the worst over all of them is printed")
+    band.add_argument("--supply", default="v(vdd)")
+    band.add_argument("--nodes", nargs="+", default=list(BAND_NODES))
+    band.set_defaults(handler=run_nonphysical)
     return parser
 
 

@@ -22,8 +22,11 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(nominal) i(vdd) v(xdut.pg) v(xdut.xopen.vcp) v(xdut.xopen.va) v(xdut.xopen.vtop) v(xdut.xopen.vb) v(xdut.xopen.xcore.ca) v(xdut.xopen.xcore.cb) v(xdut.xopen.co) v(xdut.xopen.xcore.xota_tail) v(xdut.xopen.xcore.xota_x) v(xdut.xopen.xcore.xota_d2)
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vdd) v(nominal) i(vdd) v(xdut.pg) v(xdut.xopen.vcp) v(xdut.xopen.va) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.vb) v(xdut.xopen.e2) v(xdut.xopen.xcore.ca) v(xdut.xopen.xcore.cb) v(xdut.xopen.co) v(xdut.xopen.xcore.xota_tail) v(xdut.xopen.xcore.xota_x) v(xdut.xopen.xcore.xota_d2)
 tran 50n 150u uic
+wrdata op_band.dat v(vdd) v(vref) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 
 * SETTLED VALUES
 meas tran vref avg v(vref) from=140u to=150u

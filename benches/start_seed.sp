@@ -22,8 +22,9 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref)
+save v(vref) v(vdd) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 tran 50n 90u uic
 wrdata start_seed.dat v(vref)
+wrdata start_seed_band.dat v(vdd) v(vref) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 .endc
 .end

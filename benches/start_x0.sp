@@ -25,9 +25,10 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xopen.xcore.xota_x)
+save v(vref) v(xdut.xopen.xcore.xota_x) v(vdd) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 tran 50n 120u uic
 wrdata start_x0.dat v(vref)
+wrdata start_x0_band.dat v(vdd) v(vref) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 meas tran x_forced_v find v(xdut.xopen.xcore.xota_x) at=39u
 print x_forced_v
 .endc

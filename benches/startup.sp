@@ -29,7 +29,7 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xopen.park) v(xdut.xopen.vcp) v(xdut.xopen.xcore.xota_x)
+save v(vref) v(vdd) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2) v(xdut.xopen.park) v(xdut.xopen.vcp) v(xdut.xopen.xcore.xota_x)
 + i(erep)
 + @m.xdut.xopen.xstart.xmkn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xopen.xstart.xmkd.msky130_fd_pr__pfet_01v8[id]
@@ -44,6 +44,7 @@ save v(vref) v(xdut.xopen.park) v(xdut.xopen.vcp) v(xdut.xopen.xcore.xota_x)
 + @m.xdut.xopen.xstart.xmdp.msky130_fd_pr__pfet_01v8[id]
 tran 50n 260u uic
 wrdata startup.dat v(vref)
+wrdata startup_band.dat v(vdd) v(vref) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 
 * START-UP CURRENT
 * Every supply branch of the start-up: the kick reference, the kick diode,

@@ -23,7 +23,7 @@ btemp temperature 0 v = temper
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(temperature)
+save v(vref) v(temperature) v(vdd) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
 
 * ONE POWER-UP PER TEMPERATURE
 * A dc temperature sweep is not used, because the whole circuit's dc operating
@@ -34,6 +34,10 @@ let temperatures = vector(12)
 let settled = vector(12)
 let index = 0
 let unsettled = 0
+
+* ngspice reads a dot after a variable as part of the variable's name, so the
+* band runs' extension comes from a variable (tc_band-20.dat and so on).
+set dat = .dat
 foreach degrees -20 -10 0 10 20 30 40 50 60 70 80 85
   option temp = $degrees
   tran 50n 100u uic
@@ -46,6 +50,7 @@ foreach degrees -20 -10 0 10 20 30 40 50 60 70 80 85
   let const.temperatures[const.index] = temp_now
   let const.settled[const.index] = vref_now
   let const.index = const.index + 1
+  wrdata tc_band$degrees$dat v(vdd) v(vref) v(xdut.xopen.vtop) v(xdut.xopen.vtap) v(xdut.xopen.va) v(xdut.xopen.vb) v(xdut.xopen.e2)
   destroy $curplot
 end
 

@@ -260,14 +260,21 @@ def setting(name):
     return value
 
 
+def split_groups(argv):
+    groups = [[]]
+    for word in argv:
+        if word == "--":
+            groups.append([])
+        else:
+            groups[-1].append(word)
+    arguments, measures = groups[0], groups[1:]
+    if len(arguments) != 1 or not all(measures):
+        raise BenchError("usage: tc_body.py DECK [-- GBMEASURE_ARGUMENTS...]...")
+    return arguments, measures
+
+
 def main(argv):
-    if "--" in argv:
-        split = argv.index("--")
-        arguments, measure_arguments = argv[:split], argv[split + 1:]
-    else:
-        arguments, measure_arguments = argv, []
-    if len(arguments) != 1:
-        raise BenchError("usage: tc_body.py DECK [-- GBMEASURE_ARGUMENTS...]")
+    arguments, measures = split_groups(argv)
     deck_file = Path(arguments[0]).resolve()
     kit_header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
@@ -291,7 +298,7 @@ def main(argv):
     for line in figures(run_ngspice(deck, folder)):
         print(line)
 
-    if measure_arguments:
+    for measure_arguments in measures:
         sys.stdout.write(measure(measure_arguments, folder))
     return 0
 

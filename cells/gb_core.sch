@@ -10,17 +10,13 @@ Low overdrive for headroom at ss -20 C.
 300 um2 for 0.2 % per leg.} 600 -490 0 0 0.25 0.25 {}
 T {cascodes, W20 L1} 800 -210 0 0 0.25 0.25 {}
 T {parks pg at VDD while EN is low} 940 -430 0 0 0.25 0.25 {}
-T {vtop and vtap to VSS while EN is low, W1 L20
-so an EN-low pulse of any length leaves no charge on the string.
-Long and weak so the string empties over about 0.2 us at ff, -20 C:
-emptied within one 50 ns step, it once jumped to the res_xhigh_po
-model's negative-resistance solution. VREF is at 50 mV or less
-after 1 us at ss_cold.} 1160 -290 0 0 0.25 0.25 {}
-T {va, vb and e2 to VSS while EN is low, W0.7 L20
-so every EN start begins from the same state and the
-res_xhigh_po strings never hang on their own.
-W0.7 because Magic's generator draws W0.5 L20 with
-m1 slivers under the width rule.} 1500 -230 0 0 0.25 0.25 {}
+T {vtop, vtap, va, vb and e2 to VSS while EN is low, W0.7 L10,
+so an EN-low pulse of any length leaves no charge on the strings.
+Weak, so the strings empty over several 50 ns steps: emptied in
+a few ns, one once jumped to the res_xhigh_po model's negative-
+resistance solution. Not longer, because the channel charge of a
+W1 L20 pull-down pushed vtop to -0.44 V as EN rose. W0.7 is the
+narrowest that Magic's generator draws without m1 slivers at this L.} 1160 -330 0 0 0.25 0.25 {}
 T {Q1, 1x} 30 150 0 0 0.25 0.25 {}
 T {Q2, 8 separate units (1:8)} 470 250 0 0 0.25 0.25 {}
 T {resistor unit res_xhigh_po_1p41 L=13.5, about 20 kOhm
@@ -252,16 +248,16 @@ C {devices/lab_pin.sym} 1020 170 0 1 {name=l55 sig_type=std_logic lab=vtap,R3B_[
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l56 sig_type=std_logic lab=R3B_[1..51],vss}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=MVT
-W=1
-L=20
+W=0.7
+L=10
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.14/1'"
-nrs="'0.14/1'"
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -271,16 +267,16 @@ C {devices/lab_pin.sym} 1180 -120 0 0 {name=l71 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -120 0 0 {name=MVP
-W=1
-L=20
+W=0.7
+L=10
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.14/1'"
-nrs="'0.14/1'"
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -291,7 +287,7 @@ C {devices/lab_pin.sym} 1380 -120 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -90 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 -120 0 0 {name=MVA
 W=0.7
-L=20
+L=10
 nf=1
 mult=1
 ad=0.203
@@ -310,7 +306,7 @@ C {devices/lab_pin.sym} 1540 -120 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 -90 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -120 0 0 {name=MVB
 W=0.7
-L=20
+L=10
 nf=1
 mult=1
 ad=0.203
@@ -329,7 +325,7 @@ C {devices/lab_pin.sym} 1700 -120 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 -90 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 -120 0 0 {name=MVE
 W=0.7
-L=20
+L=10
 nf=1
 mult=1
 ad=0.203

@@ -472,11 +472,11 @@ set nfets [concat {{m5 nfet 4 8 t5 vbn tail} {m7 nfet 6 8 s7 vbn og}} $park_nfet
 set cursor [stack $block_x $cursor [list [list $nfets 0]]]
 
 # EN-LOW PULL-DOWNS
-# Long devices, two rows so that they are no wider than the mirror.
+# Long devices in a row of their own below the OTA.
 
 set cursor [stack $block_x $cursor {
-    {{{mvt nfet 1 20 vss enb vtop} {mvp nfet 1 20 vss enb vtap}} 0}
-    {{{mva nfet 0.7 20 vss enb va} {mvb nfet 0.7 20 vss enb vb} {mve nfet 0.7 20 vss enb e2}} 0}
+    {{{mvt nfet 0.7 10 vss enb vtop} {mvp nfet 0.7 10 vss enb vtap} {mva nfet 0.7 10 vss enb va}
+      {mvb nfet 0.7 10 vss enb vb} {mve nfet 0.7 10 vss enb e2}} 0}
 }]
 
 # MILLER CAPACITOR AND NULLING RESISTOR

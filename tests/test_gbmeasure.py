@@ -536,6 +536,67 @@ def test_tian_different_frequencies_fail(tmp_path, capsys):
                                             *write_runs(tmp_path, voltage_run, current_run))
 
 
+# SUPPLY BAND
+
+def band(capsys, *files, extra=()):
+    code = gbmeasure.main(["nonphysical", *[str(CASES / name) for name in files], *extra])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    name, value = captured.out.strip().split(" = ")
+    assert name == "nonphysical_mv"
+    return float(value), captured.err
+
+
+def test_band_above_supply_at_its_own_time(capsys):
+    # vb is 1.55 V on a 1.0 V supply: inside a 1.8 V supply's band, 250 mV over this one
+    value, note = band(capsys, "band_above.dat")
+    assert value == pytest.approx(250.0, abs=1e-6)
+    assert "v(xdut.xopen.vb) at 1.55 V" in note and "2e-06 s" in note
+
+
+def test_band_below_ground(capsys):
+    value, note = band(capsys, "band_below.dat")
+    assert value == pytest.approx(170.0, abs=1e-6)
+    assert "v(vref) at -0.47 V" in note
+
+
+@pytest.mark.parametrize("files", [("band_above.dat", "band_below.dat"),
+                                   ("band_below.dat", "band_above.dat")])
+def test_band_worst_of_several_runs_in_either_order(capsys, files):
+    value, note = band(capsys, *files)
+    assert value == pytest.approx(250.0, abs=1e-6)
+    assert "band_above.dat" in note
+
+
+def test_band_inside_is_exactly_zero(capsys):
+    value, note = band(capsys, "band_inside.dat", "band_inside.dat")
+    assert value == 0
+    assert note == ""
+
+
+def test_band_other_nodes_and_supply(capsys):
+    value, _ = band(capsys, "band_above.dat", extra=["--nodes", "v(xdut.xopen.va)", "v(vref)"])
+    assert value == pytest.approx(120.0, abs=1e-6)
+    # e2 at 0.88 V is 80 mV over a 0.5 V supply and 330 mV over vtop's 0.25 V
+    value, _ = band(capsys, "band_below.dat", extra=["--nodes", "v(xdut.xopen.e2)"])
+    assert value == pytest.approx(80.0, abs=1e-6)
+    value, _ = band(capsys, "band_below.dat", extra=["--supply", "v(xdut.xopen.vtop)",
+                                                      "--nodes", "v(xdut.xopen.e2)"])
+    assert value == pytest.approx(330.0, abs=1e-6)
+
+
+def test_band_missing_node_fails(capsys):
+    assert "no column v(xdut.xopen.e2)" in fails(capsys, "nonphysical", CASES / "band_no_e2.dat")
+    assert "no column v(vcc)" in fails(capsys, "nonphysical", CASES / "band_inside.dat",
+                                       "--supply", "v(vcc)")
+
+
+@pytest.mark.parametrize("name", ["absent.dat", "not_numeric.dat"])
+def test_band_one_bad_run_of_several_fails(capsys, name):
+    fails(capsys, "nonphysical", CASES / "band_above.dat", CASES / name)
+    fails(capsys, "nonphysical", CASES / name, CASES / "band_inside.dat")
+
+
 # BROKEN INPUTS
 
 BROKEN = [
@@ -561,6 +622,7 @@ def broken_commands(path):
         psrr_args(path),
         ["tian", path, good_i],
         ["tian", good_v, path],
+        ["nonphysical", path],
     ]
 
 

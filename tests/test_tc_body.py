@@ -182,6 +182,32 @@ def test_bench_prints_figures(tmp_path):
     assert deck[-4:] == [".param range=1", ".param vdd=1.8", ".end", ""]
 
 
+def test_bench_runs_each_measure(tmp_path):
+    done = run_bench(tmp_path, "tc_deck.sp", "--", "boxtc", "tc.dat", "--x", "temp-sweep", "--column", "v(vref)",
+                     "--", "nonphysical", "tc.dat", "--supply", "v(vref)", "--nodes", "v(vref)")
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.split("\n") if " = " in line]
+    assert names == ["kat_m20", "kat_85", "vref_25", "tc_ppm", "nonphysical_mv"]
+    assert "nonphysical_mv = 0\n" in done.stdout
+
+
+@pytest.mark.parametrize("argv, groups", [
+    (["tc.sp"], []),
+    (["tc.sp", "--", "boxtc", "a.dat"], [["boxtc", "a.dat"]]),
+    (["tc.sp", "--", "boxtc", "a.dat", "--", "nonphysical", "b.dat", "c.dat"],
+     [["boxtc", "a.dat"], ["nonphysical", "b.dat", "c.dat"]]),
+])
+def test_measure_groups(argv, groups):
+    assert tc_body.split_groups(argv) == (["tc.sp"], groups)
+
+
+@pytest.mark.parametrize("argv", [[], ["tc.sp", "other.sp"], ["tc.sp", "--"],
+                                  ["tc.sp", "--", "boxtc", "a.dat", "--"], ["--", "boxtc", "a.dat"]])
+def test_measure_groups_misused(argv):
+    with pytest.raises(tc_body.BenchError, match="usage"):
+        tc_body.split_groups(argv)
+
+
 def test_bench_follows_vdd(tmp_path):
     low = run_bench(tmp_path, "tc_deck.sp", SIGNOFF_VDD="1.2")
     high = run_bench(tmp_path, "tc_deck.sp")
@@ -194,6 +220,8 @@ def test_bench_follows_vdd(tmp_path):
     ("bad_deck.sp", [], {}),
     ("failed_measure_deck.sp", [], {}),
     ("tc_deck.sp", ["--", "boxtc", "missing.dat", "--x", "temp-sweep", "--column", "v(vref)"], {}),
+    ("tc_deck.sp", ["--", "boxtc", "tc.dat", "--x", "temp-sweep", "--column", "v(vref)",
+                    "--", "nonphysical", "tc.dat", "missing.dat", "--supply", "v(vref)", "--nodes", "v(vref)"], {}),
     ("tc_deck.sp", [], {"SIGNOFF_NETLIST": ""}),
     ("tc_deck.sp", [], {"SIGNOFF_HEADER": "header_no_resistors"}),
 ])

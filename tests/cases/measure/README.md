@@ -30,3 +30,14 @@ Every subcommand must exit non-zero on the first eight, and on a file that does 
 | blank_inside.dat | a blank line between rows |
 | many_scales.dat | written without `wr_singlescale`, so the scale repeats |
 | real_ac.dat | AC magnitudes in dB where complex vectors are needed |
+
+## Hand-written supply-band runs
+
+These feed the nonphysical measurement. The supply ramps from 0 to 1.8 V at 0.5 V/us and then stays, so a node is judged against the supply at its own time point.
+
+| File | Contents | Expected |
+|---|---|---|
+| band_above.dat | vb at 1.55 V on a 1.0 V supply at 2 us, VREF at -0.42 V at 4 us | 250 mV |
+| band_below.dat | e2 at 0.88 V on a 0.5 V supply at 1 us, VREF at -0.47 V at 5 us | 170 mV |
+| band_inside.dat | vtop at 0.2 V on a 0 V supply, vb 0.25 V over a 1.5 V supply and e2 at -0.25 V | exactly 0 |
+| band_no_e2.dat | the same run without the e2 column | fails |
