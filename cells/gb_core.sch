@@ -10,13 +10,15 @@ Low overdrive for headroom at ss -20 C.
 300 um2 for 0.2 % per leg.} 600 -490 0 0 0.25 0.25 {}
 T {cascodes, W20 L1} 800 -210 0 0 0.25 0.25 {}
 T {parks pg at VDD while EN is low} 940 -430 0 0 0.25 0.25 {}
-T {vtop, vtap, va, vb and e2 to VSS while EN is low, W0.7 L10,
-so an EN-low pulse of any length leaves no charge on the strings.
-Weak, so the strings empty over several 50 ns steps: emptied in
-a few ns, one once jumped to the res_xhigh_po model's negative-
-resistance solution. Not longer, because the channel charge of a
-W1 L20 pull-down pushed vtop to -0.44 V as EN rose. W0.7 is the
-narrowest that Magic's generator draws without m1 slivers at this L.} 1160 -330 0 0 0.25 0.25 {}
+T {vtop, vtap, va, vb and e2 to VSS while EN is low, so an EN-low
+pulse of any length leaves no charge on the strings. Each is a
+W0.7 L0.5 switch on enb behind an always-on W0.7 L10 nfet, so the
+strings empty over several 50 ns steps (emptied in a few ns, one
+once jumped to the res_xhigh_po model's negative-resistance
+solution) while the long channel never switches: as the switch
+itself, a W1 L20 device pushed vtop to -0.44 V with its channel
+charge as EN rose. W0.7 because the layout script's rows of
+narrower devices leave m1 slivers under the width rule.} 1160 -330 0 0 0.25 0.25 {}
 T {Q1, 1x} 30 150 0 0 0.25 0.25 {}
 T {Q2, 8 separate units (1:8)} 470 250 0 0 0.25 0.25 {}
 T {resistor unit res_xhigh_po_1p41 L=13.5, about 20 kOhm
@@ -249,7 +251,7 @@ C {devices/lab_pin.sym} 1020 230 0 1 {name=l56 sig_type=std_logic lab=R3B_[1..51
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=MVT
 W=0.7
-L=10
+L=0.5
 nf=1
 mult=1
 ad=0.203
@@ -262,13 +264,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l70 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l70 sig_type=std_logic lab=vtd}
 C {devices/lab_pin.sym} 1180 -120 0 0 {name=l71 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -120 0 0 {name=MVP
 W=0.7
-L=10
+L=0.5
 nf=1
 mult=1
 ad=0.203
@@ -281,13 +283,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -150 0 1 {name=l74 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1380 -150 0 1 {name=l74 sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 1340 -120 0 0 {name=l75 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1380 -120 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -90 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 -120 0 0 {name=MVA
 W=0.7
-L=10
+L=0.5
 nf=1
 mult=1
 ad=0.203
@@ -300,13 +302,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1540 -150 0 1 {name=l200 sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 1540 -150 0 1 {name=l200 sig_type=std_logic lab=vad}
 C {devices/lab_pin.sym} 1500 -120 0 0 {name=l201 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1540 -120 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 -90 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -120 0 0 {name=MVB
 W=0.7
-L=10
+L=0.5
 nf=1
 mult=1
 ad=0.203
@@ -319,11 +321,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -150 0 1 {name=l204 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1700 -150 0 1 {name=l204 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 1660 -120 0 0 {name=l205 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1700 -120 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 -90 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 -120 0 0 {name=MVE
+W=0.7
+L=0.5
+nf=1
+mult=1
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 -150 0 1 {name=l208 sig_type=std_logic lab=ved}
+C {devices/lab_pin.sym} 1820 -120 0 0 {name=l209 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1860 -120 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 -90 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MVTL
 W=0.7
 L=10
 nf=1
@@ -338,7 +359,83 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1860 -150 0 1 {name=l208 sig_type=std_logic lab=e2}
-C {devices/lab_pin.sym} 1820 -120 0 0 {name=l209 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1860 -120 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 -90 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l212 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l214 sig_type=std_logic lab=vtd}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -200 0 0 {name=MVPL
+W=0.7
+L=10
+nf=1
+mult=1
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -230 0 1 {name=l216 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1340 -200 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -170 0 1 {name=l218 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1380 -200 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -200 0 0 {name=MVAL
+W=0.7
+L=10
+nf=1
+mult=1
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 -230 0 1 {name=l220 sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 1500 -200 0 0 {name=l221 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1540 -170 0 1 {name=l222 sig_type=std_logic lab=vad}
+C {devices/lab_pin.sym} 1540 -200 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MVBL
+W=0.7
+L=10
+nf=1
+mult=1
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -230 0 1 {name=l224 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1660 -200 0 0 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 -170 0 1 {name=l226 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1700 -200 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -200 0 0 {name=MVEL
+W=0.7
+L=10
+nf=1
+mult=1
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd="'0.14/0.7'"
+nrs="'0.14/0.7'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 -230 0 1 {name=l228 sig_type=std_logic lab=e2}
+C {devices/lab_pin.sym} 1820 -200 0 0 {name=l229 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1860 -170 0 1 {name=l230 sig_type=std_logic lab=ved}
+C {devices/lab_pin.sym} 1860 -200 0 1 {name=l231 sig_type=std_logic lab=vss}

@@ -68,7 +68,7 @@ proc tap {kind x1 y1 x2 y2} {
 # Every net runs on its own m3 column here and each block's m2 tracks end on it.
 
 set spine_nets {vss vdd en enb park parkb vcp vbn pg og va vb e2 co vtop vtap
-                cA cB x d2 tail cz t5 s6 s7}
+                cA cB x d2 tail cz t5 s6 s7 vtd vpd vad vbd ved}
 set ports {vdd vss en enb park parkb pg og vcp vbn va vb e2 co vtop vtap}
 set spine_x0 110.0
 set spine_pitch 1.0
@@ -472,11 +472,13 @@ set nfets [concat {{m5 nfet 4 8 t5 vbn tail} {m7 nfet 6 8 s7 vbn og}} $park_nfet
 set cursor [stack $block_x $cursor [list [list $nfets 0]]]
 
 # EN-LOW PULL-DOWNS
-# Long devices in a row of their own below the OTA.
+# Always-on long devices over the switches, in rows of their own below the OTA.
 
 set cursor [stack $block_x $cursor {
-    {{{mvt nfet 0.7 10 vss enb vtop} {mvp nfet 0.7 10 vss enb vtap} {mva nfet 0.7 10 vss enb va}
-      {mvb nfet 0.7 10 vss enb vb} {mve nfet 0.7 10 vss enb e2}} 0}
+    {{{mvtl nfet 0.7 10 vtd vdd vtop} {mvpl nfet 0.7 10 vpd vdd vtap} {mval nfet 0.7 10 vad vdd va}
+      {mvbl nfet 0.7 10 vbd vdd vb} {mvel nfet 0.7 10 ved vdd e2}} 0}
+    {{{mvt nfet 0.7 0.5 vss enb vtd} {mvp nfet 0.7 0.5 vss enb vpd} {mva nfet 0.7 0.5 vss enb vad}
+      {mvb nfet 0.7 0.5 vss enb vbd} {mve nfet 0.7 0.5 vss enb ved}} 0}
 }]
 
 # MILLER CAPACITOR AND NULLING RESISTOR

@@ -37,8 +37,10 @@ Fix: the pull-downs are long, so the discharge spans several steps. We swept the
 
 The time from the EN source to enb rising is about 50 ns of each figure. Every case restarted and settled at 0.597 to 0.599 V. L20 is the longest bin of the kit's nfet_01v8 model (L24 and L32 did not load).
 
-The first choice, W1 L20 on vtop and vtap and W0.7 L20 on va, vb and e2, failed the other way. As EN rose, the pull-downs' channel charge went into the nodes they had held, and with RANGE low vtop, which is not joined to the 2 pF VREF load then, fell to -0.44 V at tt (startup bench, EN start and pulse start), outside the band that the benches hold. The charge scales with W times L and the discharge current with W over L, so we took W0.7 L10 for all five. That is 35 % of the W1 L20 gate area at a similar W over L. W0.7 is the narrowest that Magic's generator draws without m1 slivers at long L (W0.5 and W0.6 failed the width rule).
+The first choice, W1 L20 on vtop and vtap and W0.7 L20 on va, vb and e2 as the switches themselves, failed the other way. As EN rose, their channel charge went into the nodes they had held, and vtop fell to -0.44 V at tt with RANGE low (startup bench, EN start and pulse start), outside the band that the benches hold, with vtap at -0.50 V with RANGE high and vtop at -0.52 V at ff, 1.98 V, -20 C. W0.7 L10 switches cut it to -0.22 to -0.27 V, too near the band's edge.
 
-With W0.7 L10 the startup bench printed nonphysical_mv = 0 at tt with RANGE low and at ff, 1.98 V, -20 C with RANGE low, where the pulse start released at 0.85 Iop and settled in 14.5 us with a 0.92 % peak (``signoff sim signoff/geoband.toml startup --corner ff_hot --at temp=-20 --at range=0``). The jump depends on the step sequence, so one physical run proves little by itself. Each transient bench therefore prints nonphysical_mv, how far the string's nodes and VREF left VSS - 0.3 V to VDD + 0.3 V, held at 0 by a project row at every corner.
+Fix, as built: each node has a W0.7 L0.5 switch on enb to VSS behind an always-on W0.7 L10 nfet (gate at VDD). The long channel sets the discharge and never switches, and the small switch injects little. W0.7 because the layout script's rows of narrower devices leave m1 slivers under the width rule. A deck with EN-low pulses of 0.1, 0.3 and 1 us at 60, 120 and 180 us (the extracted core, ``method=gear reltol=1e-4``) gave at tt with RANGE low the lowest string node at -17 mV (e2), and VREF back within 1 % in 20.6, 19.6 and 20.5 us after each pulse, and at ff_hot with RANGE low -18 mV and 15.0, 14.5 and 14.7 us.
 
-The pull-downs take a row of their own under the OTA in the layout, and the core grew from 45,658 to 50,805 um2.
+One physical run proves little by itself, because the jump depends on the step sequence. Each transient bench therefore prints nonphysical_mv, how far the string's nodes and VREF left VSS - 0.3 V to VDD + 0.3 V, held at 0 by a project row at every corner.
+
+The pull-downs take two rows of their own under the OTA in the layout, and the core grew from 45,658 to 54,670 um2.

@@ -43,3 +43,14 @@ A copy of the tc deck's 10 C power-up at tt with the sign-off tool's start-up fi
 
 The run met 29 of 51 rows against 35 at f683f2b, so the landed start-up is still that of f683f2b, with the fault described above.
 
+
+Landed fix
+----------
+
+The start-up is now the schematic cells/gb_startup.sch, and the reset ends only once the latch has switched (the plan's Start-up rule 8).
+
+- MCO's gate is qbi, qb through an inverter skewed high (MQIP W4 L0.5 against MQIN W0.5 L8). Its DC switching point is 0.86 V at tt, 0.68 V at ss_cold and 1.10 V at ff_hot, against 0.73, 0.65 and 0.80 V for the latch's own NOR2, so qbi falls only once qb is past the balance point. A first skew (W2 against W0.5 L2) switched at exactly the latch's 0.65 V at ss_cold.
+- That alone did not hold the reset. A copy of the dip bench at tt with RANGE low, with the W1 L20 pull-downs of an intermediate version and the default reltol, saved the latch's nodes: after the 0.9 V dip the release left q and qb at 0.72 and 0.73 V with relg low and qbi still at 1.77 V. park had fallen as q crossed its inverter, so nkd went to VSS, the comparator's tail stopped, and o drifted up to 1.57 V through the load, which ended relg without MCO. MOH1 now joins o to oh, an inverter of qbi (MOH2, MOH3), while relg is high, so o is held low until qbi has fallen and the reset ends on the latch's completion alone.
+- The dump latch's pull-up MDP is driven from dpi, dp through an inverter skewed the same way, so pg rises and the headroom flag lets go only after dp has switched. On dpb, the latch's direct output, the pull-up ended the flag before the latch had.
+
+The latch case (benches/start_latch.sp) starts with q and qb at 0.4 VDD, the latch's balance point, and the core at the kick's level with z low. With this fix relg stays at the supply at that point at every corner (reset_held = 1, project row latch_reset_held), the latch resolves within 0.8 ns to released, and VREF settles in 16.2 to 21.4 us (``signoff sim signoff/geoband.toml start_latch --corner tt,ss_cold,ff_hot --at range=0``). The same case with the start-up of 98c652f also resolved at tt, so it shows that the reset holds, not that the old race would have been caught. The same dip deck with the fix recovered from every dip (0.9 V dip in 30.0 us, 1.2 V dip in 23.1 us).
