@@ -98,7 +98,7 @@ CROSSING_BENCHES := op,startup,start_x0,loop,pd,psrr,dip,tc_body
 SWEEP_JOBS := 3
 comma := ,
 
-.PHONY: crossings mismatch ramp1ms
+.PHONY: crossings mismatch ramp1ms descent
 
 crossings: netlist layout
 	@mkdir -p build/crossings
@@ -126,4 +126,14 @@ ramp1ms: netlist layout
 	  --at range=0,1 -j $(SWEEP_JOBS) --out build/ramp1ms/runs > build/ramp1ms/sim.txt || status=1; \
 	$(PYTHON) sweeps/sweep_table.py table build/ramp1ms/sim.txt --rows signoff/geoband.toml \
 	  --config $(SWEEPS) --benches ramp1ms --corners tt,ss_cold,ff_hot || status=1; \
+	exit $$status
+
+# The slow descent to 1.25 V over 30 seeds at ss_cold. The table is the one
+# signoff sim wrote, copied beside its output.
+descent: netlist layout
+	@mkdir -p build/descent
+	@status=0; \
+	$(SIGNOFF) sim $(SWEEPS) descent --corner ss_cold --samples 30 --at range=0,1 \
+	  -j $(SWEEP_JOBS) --out build/descent/runs > build/descent/sim.txt || status=1; \
+	cp build/descent/runs/spec/table.md build/descent/table.md || status=1; \
 	exit $$status

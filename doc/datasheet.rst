@@ -35,7 +35,7 @@ Operation
 
 Q1 and eight parallel Q2 units (pnp_05v5_W3p40L3p40) carry the PTAT current, and each branch is shunted by 107 units of res_xhigh_po_1p41 (about 2.14 MOhm), so the mirror carries ``I = VBE1/R1 + dVBE/R2`` with R2 of 10 units. The OTA (nfet_01v8 pair W 40 L 4, two stages, Miller capacitor with a nulling resistor) holds the branch voltages equal. The cascoded PMOS mirror (W 30 L 10, cascodes W 20 L 1) copies I into 78 units, whose top is 0.9 V and whose tap at 52 units is 0.6 V. gb_sel connects the top or the tap to VREF through a transmission gate that carries no DC current.
 
-With EN low, pg sits at VDD, vbn and vcp at VSS, vtop, vtap, va, vb and e2 at VSS, and the start-up holds its kick off. The OTA is then unbiased and not parked, so its first-stage output floats and M6 can only pull pg toward VDD. When EN rises (or the supply ramps with EN high) the start-up is armed: the OTA's tail and M6's source are open, x is tied to pg and the Miller capacitor's free end to og, vcp is held at VSS, and the kick pulls pg down to a level set by a small pfet diode beside the mirror, a fast pull helping while the mirror is far below its current. A comparator watches the drop across R2 and releases at 0.6 to 0.7 of the operating current; the release is latched, and EN low or the zero-current flag re-arms it. The OTA then finishes the approach from below.
+With EN low, pg sits at VDD, vbn and vcp at VSS, vtop, vtap, va, vb and e2 at VSS, and the start-up holds its kick off. The strings are emptied through weak pull-downs over a few hundred nanoseconds, so EN must stay low for at least 1 us for the next start to begin from VSS. A shorter pulse still restarts the reference, from wherever the strings were. The OTA is then unbiased and not parked, so its first-stage output floats and M6 can only pull pg toward VDD. When EN rises (or the supply ramps with EN high) the start-up is armed: the OTA's tail and M6's source are open, x is tied to pg and the Miller capacitor's free end to og, vcp is held at VSS, and the kick pulls pg down to a level set by a small pfet diode beside the mirror, a fast pull helping while the mirror is far below its current. A comparator watches the drop across R2 and releases at 0.6 to 0.7 of the operating current; the release is latched, and EN low or the zero-current flag re-arms it. The OTA then finishes the approach from below.
 
 Electrical characteristics
 --------------------------

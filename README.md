@@ -21,26 +21,28 @@ Two pnp_05v5 branches at a 1:8 emitter ratio are each shunted by a res_xhigh_po 
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` at commit f683f2b: every bench simulates the drawn core extracted (capacitance only, from layout/gb_core.tcl) with the other blocks as schematic transistors with junction areas. Figures are the worst over both ranges. signoff/pending holds every row that is not met, with its figure; doc/datasheet.rst has the rest and doc/crossings.rst the corners outside CI.
+Figures from the clean-clone run of `.ci/run` at commit 9084a12: every bench simulates the drawn core extracted (capacitance only, from layout/gb_core.tcl) with the other blocks as schematic transistors with junction areas. Figures are the worst over both ranges. signoff/pending holds every row that is not met, with its figure; doc/datasheet.rst has the rest and doc/crossings.rst the corners outside CI.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
 | VREF error (%) | -0.30 | -0.28 | -0.56 | ±1 at tt, ±2.5 | met |
-| VREF sigma over mean, 30 seeds (%) | 3.98 | | | 2 at tt | not met (one seed, RANGE high) |
+| VREF sigma over mean, 30 seeds (%) | 1.46 | | | 2 at tt | met |
 | supply current (uA) | 2.55 | | | 4 at tt | met |
-| power-down current (nA) | | | 0.60 | 50 at ff_hot | met |
+| power-down current (nA) | | | 0.62 | 50 at ff_hot | met |
 | box TC (ppm/C) | 17.1 | 18.7 | 16.1 | 60 (30 stretch at tt) | met |
-| box TC with the resistor body TC (ppm/C) | 44.3 | 44.6 | 43.2 | project rows 60 (30 stretch at tt) | met, stretch not met |
-| PSRR at 1 kHz (dB) | no value | 50.9 | 68.7 | 40 (55 stretch at tt) | not judged at tt, ff_hot RANGE low (false operating point) |
-| loop phase margin (deg) | 86.9 | 90.6 | 79.6 | 55 | met |
-| loop gain margin (dB) | 13.02 | 10.74 | 15.52 | project row 10 | met |
-| vbn loop gain at crossover | 0.096 | 0.068 | 0.130 | project row 0.2 | met |
-| start-up after a 10 us ramp (us) | 32.6 | 46.4 | 22.4 | 50 | met |
-| start-up after EN (us) | 32.1 | 42.6 | 24.4 | 50 | met; one of 60 seeds at ss_cold does not settle |
-| release current over Iop | 0.70 to 0.71 | 0.67 | 0.79 to 0.80 | project rows 0.5 to 0.9 | met |
+| box TC with the resistor body TC (ppm/C) | 44.3 | 44.5 | 43.2 | project rows 60 (30 stretch at tt) | met, stretch not met |
+| PSRR at 1 kHz (dB) | 63.5 | 50.9 | 68.6 | 40 (55 stretch at tt) | met |
+| loop phase margin (deg) | 85.6 | 89.0 | 78.6 | 55 | met |
+| loop gain margin (dB) | 12.91 | 10.68 | 15.38 | project row 10 | met |
+| vbn loop gain at crossover | 0.097 | 0.069 | 0.131 | project row 0.2 | met |
+| start-up after a 10 us ramp (us) | 32.6 | 46.3 | 22.1 | 50 | met |
+| start-up after EN (us) | 31.6 | 42.5 | 23.7 | 50 | met; 60 of 60 seeds at ss_cold within 44.1 us |
+| start-up from the release latch balanced (us) | 19.2 | 18.3 | 22.0 | project row 50 | met |
+| release current over Iop | 0.68 to 0.89 over all corners | | | project rows 0.5 to 0.9 | met |
 | start-up current once released (nA) | 27.6 | 31.9 | 46.2 | project row 50 | met |
-| overshoot after ramp, EN or pulse (%) | 2.81 | 1.96 | 4.15 | project rows 1 | not met |
-| overshoot after the dips (%) | 3.16 | 1.92 | 4.38 | project rows 1 | not met; the 1.2 V dip at tt, RANGE low, not recovered in 70 us |
+| string nodes or VREF outside VSS - 0.3 V to VDD + 0.3 V (mV) | 0 | 0 | 0 | project rows 0 | met in every run |
+| overshoot after ramp, EN or pulse (%) | 2.44 | 1.82 | 3.48 | project rows 1 | not met |
+| overshoot after the dips (%) | 2.83 | 1.78 | 4.12 | project rows 1 | not met; every dip recovered within 37.5 us |
 
 ## Fresh machine
 
@@ -57,22 +59,23 @@ The project needs ngspice 45, xschem, Magic, netgen and KLayout, Python 3 with N
 
 ## Bench times
 
-Wall time of one run of each bench in the clean-clone CI run at f683f2b (median over its corners and ranges; eight runs side by side, so a run alone is faster):
+Wall time of one run of each bench in the clean-clone CI run at 9084a12 (median over its corners and ranges). Eight runs went side by side, and three more simulations of a long sweep shared the eight cores, so a run alone is faster.
 
 | bench | seconds | runs in CI |
 |---|---|---|
-| op | 156 | 6, and 60 mismatch seeds |
-| pd | 13 | 2 |
-| startup | 169 | 8 (two at ff_hot with -20 C) |
-| start_seed | 60 | 60 mismatch seeds |
-| start_x0 | 68 | 6 |
-| dip | 335 | 6 |
-| psrr | 93 | 6 |
-| loop | 147 | 6 |
-| tc | 1026 | 6 |
-| tc_body | 814 | 6 |
+| op | 165 | 6, and 60 mismatch seeds |
+| pd | 36 | 2 |
+| startup | 437 | 8 (two at ff_hot with -20 C) |
+| start_seed | 151 | 60 mismatch seeds |
+| start_x0 | 151 | 6 |
+| start_latch | 78 | 6 |
+| dip | 722 | 6 |
+| psrr | 166 | 6 |
+| loop | 173 | 6 |
+| tc | 1246 | 6 |
+| tc_body | 1592 | 6 |
 
-The spec check took 3550 s, and the whole `.ci/run` 63 minutes of wall time. A clean-clone run of `.ci/run` at 41bd863, on the same circuit, took 59 minutes (spec check 3249 s) and ended with the drawn core's configuration at SIGNOFF PASS and geoband at SIGNOFF OPEN, 35 of 51 items met and every miss on signoff/pending. tc and tc_body, twelve power-ups each on the extracted core, set the wall time, which is well over the 30 minutes aimed at.
+The spec check took 6274 s and the whole `.ci/run` 110 minutes of wall time, with 558 minutes of CPU time in its own processes. The drawn core's configuration ended at SIGNOFF PASS. geoband's spec check met 54 of 70 items, and its misses were the rows on signoff/pending and five pending rows that the run had met (sigma, psrr, start_seeds, cold_fast_ramp_peak, dip12), which were then taken off the list. No run has yet shown the verdict with the new list. reltol 1e-4 (doc/notes/solver_tolerance.rst) costs about 40 % more time points than the run at f683f2b, and tc and tc_body, twelve power-ups each on the extracted core, still set the wall time, which is far over the 30 minutes aimed at.
 
 ## Layout of the repository
 
