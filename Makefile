@@ -98,7 +98,7 @@ CROSSING_BENCHES := op,startup,start_x0,loop,pd,psrr,dip,tc_body
 SWEEP_JOBS := 3
 comma := ,
 
-.PHONY: crossings mismatch ramp1ms descent
+.PHONY: crossings mismatch ramp1ms descent dipseeds
 
 crossings: netlist layout
 	@mkdir -p build/crossings
@@ -136,4 +136,14 @@ descent: netlist layout
 	$(SIGNOFF) sim $(SWEEPS) descent --corner ss_cold --samples 30 --at range=0,1 \
 	  -j $(SWEEP_JOBS) --out build/descent/runs > build/descent/sim.txt || status=1; \
 	cp build/descent/runs/spec/table.md build/descent/table.md || status=1; \
+	exit $$status
+
+# The dip bench over 30 seeds at ss_cold, where the headroom flag trips in the
+# 1.5 V dip. The table is the one signoff sim wrote, copied beside its output.
+dipseeds: netlist layout
+	@mkdir -p build/dipseeds
+	@status=0; \
+	$(SIGNOFF) sim $(SWEEPS) dip --corner ss_cold --samples 30 --at range=0,1 \
+	  -j $(SWEEP_JOBS) --out build/dipseeds/runs > build/dipseeds/sim.txt || status=1; \
+	cp build/dipseeds/runs/spec/table.md build/dipseeds/table.md || status=1; \
 	exit $$status
