@@ -85,6 +85,6 @@ The spec check took 6274 s and the whole `.ci/run` 110 minutes of wall time, wit
 | layout/ | the Magic script that draws gb_core (`make layout`) and the script that plots it |
 | benches/ | ngspice testbenches, the measurement code (gbmeasure.py), the command benches |
 | signoff/ | the sign-off configurations (the reference, and the drawn core alone), the locked limits copy and the pending list |
-| sweeps/ | the crossings, mismatch and 1 ms ramp targets' configuration and table script (outside CI, doc/crossings.rst) |
+| sweeps/ | the configuration of the long runs outside CI (make crossings, mismatch, ramp1ms, descent, dipseeds) and the table script of the first three (doc/crossings.rst) |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | datasheet, design review table, crossings record and design notes |
