@@ -171,7 +171,7 @@ Start-up with a slow vbn
 
 A capacitor on vbn cannot be charged in time. At ff_hot the mirror starts to conduct about 1.5 us before the release, and MB1 then has to charge the capacitor through the diode. In attempt 2 vbn stood at 0.14 to 0.18 V at the release, against 0.45 to 0.49 V before the change. The OTA's tail and sink were nearly off, the mirror current fell from about 0.5 to 0.15 uA, the zero-current flag re-armed the start-up 5 us later, and the second release overshot. These waveforms come from the startup bench's own deck at ff_hot, RANGE low, rerun with more nodes saved.
 
-Filtering at the gate of MB1 leaves the charge with pg, which the kick drives anyway. vbn then starts from its level at the release (about 0.7 Iop) and comes up with the filter's time constant, which is the slower tail after release that the note Overshoot after the hand-over at ff_hot proposed. The overshoot at ff_hot, RANGE low fell from 2.78, 6.40 and 7.01 % to 2.15, 3.97 and 4.31 %, and at ff, 1.98 V, -20 C from 2.43 to 0.99 % after the ramp. The start took about 6 us longer at ff_hot. At ss_cold with RANGE high it took 34.9, 31.2 and 31.0 us, against the datasheet's worst figures at ss_cold of 36.1, 32.8 and 32.5 us. The overshoot rows are still missed at ff_hot.
+Filtering at the gate of MB1 leaves the charge with pg, which the kick drives anyway. vbn then starts from its level at the release (about 0.7 Iop) and comes up with the filter's time constant, which is the slower tail after release that the note Overshoot after the hand-over at ff_hot proposed. The overshoot at ff_hot, RANGE low fell from 2.78, 6.40 and 7.01 % to 2.15, 3.97 and 4.31 %, and at ff, 1.98 V, -20 C from 2.43 to 0.99 % after the ramp. The start took about 6 us longer at ff_hot. At ss_cold with RANGE high it took 34.9, 31.2 and 31.0 us, against the worst figures at ss_cold of the clean-clone run at 7503a56, 36.1, 32.8 and 32.5 us. The overshoot rows are still missed at ff_hot.
 
 Release current at the park edge
 --------------------------------
