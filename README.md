@@ -75,7 +75,7 @@ Wall time of one run of each bench in the clean-clone CI run at 9084a12 (median 
 | tc | 1246 | 6 |
 | tc_body | 1592 | 6 |
 
-The spec check took 6274 s and the whole `.ci/run` 110 minutes of wall time, with 558 minutes of CPU time in its own processes. The drawn core's configuration ended at SIGNOFF PASS. geoband's spec check met 54 of 70 items, and its misses were the rows on signoff/pending and five pending rows that the run had met (sigma, psrr, start_seeds, cold_fast_ramp_peak, dip12), which were then taken off the list. No run has yet shown the verdict with the new list. reltol 1e-4 (doc/notes/solver_tolerance.rst) costs about 40 % more time points than the run at f683f2b, and tc and tc_body, twelve power-ups each on the extracted core, still set the wall time, which is far over the 30 minutes aimed at.
+The spec check took 6274 s and the whole `.ci/run` 110 minutes of wall time, with 558 minutes of CPU time in its own processes. The drawn core's configuration ended at SIGNOFF PASS. geoband's spec check met 54 of 70 items, and its misses were the rows on signoff/pending and five pending rows that the run had met (sigma, psrr, start_seeds, cold_fast_ramp_peak, dip12), which were then taken off the list. The clean-clone run at bd21d7c, whose devices and CI benches are those of 9084a12, ended at SIGNOFF OPEN after 76 minutes of wall time with nothing else running. Its spec check met 54 of 65 items, and every miss was a row on signoff/pending. reltol 1e-4 (doc/notes/solver_tolerance.rst) costs about 40 % more time points than the run at f683f2b, and tc and tc_body, twelve power-ups each on the extracted core, still set the wall time, which is far over the 30 minutes aimed at.
 
 ## Layout of the repository
 
