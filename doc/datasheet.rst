@@ -162,6 +162,6 @@ Known limits
 ------------
 
 - VREF overshoots the 1 % project rows after the hand-over at every corner, most with RANGE low (doc/notes/fast_corner_overshoot.rst), and so does every dip that ends in a start from below.
-- The headroom flag trips on the level of pg, near 1.5 V of supply at ss_cold, so a supply held between about 1.2 and 1.5 V there restarts the core every 20 to 25 us (the design review's hand arithmetic). On a 1 ms supply ramp the core restarts several times while the supply rises through about 1.2 to 1.5 V, and VREF is within 1 % at the end of the ramp. The 1 ms ramp has not been rerun on this circuit.
+- The headroom flag trips on the level of pg, near 1.5 V of supply at ss_cold, so a supply held between about 1.2 and 1.5 V there restarts the core every 20 to 25 us (the design review's hand arithmetic). On a 1 ms supply ramp the core therefore restarts several times while the supply rises through about 1.2 to 1.5 V. The 1 ms ramp has not been rerun on this circuit. On the circuit of 51238b0 VREF was within 1 % at the end of every ramp (doc/crossings.rst).
 - The real-number model is not built.
 - signoff/pending lists every row that is still open, with its figure.
