@@ -74,10 +74,12 @@ sim: netlist layout
 
 # CHECKS
 # Every step runs even after a failure, and the target fails if any did.
+# The sweeps' configuration is read too, since no CI run simulates it.
 check: netlist layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) validate $(SWEEPS) || status=1; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -89,9 +91,11 @@ clean:
 
 # SWEEPS
 # Longer runs, outside CI. Each target keeps its runs and what signoff sim
-# printed under build/, then prints its table. A target fails when a run fails
-# or its output can't be read, while a missed figure is a result in the table.
-# No wall-clock limit is set, because each bench's own minutes bound its runs.
+# printed under build/, with the table that signoff sim wrote (table.md) and
+# its row values (values.csv) copied beside them. signoff sim exits non-zero
+# on a missed row as on a failed run, so the target does too, and table.md
+# tells which. No wall-clock limit is set, because each bench's own minutes
+# bound its runs.
 SWEEPS := sweeps/sweeps.toml
 CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_rc,ff_hot_high_rc
 CROSSING_BENCHES := op,startup,start_x0,loop,pd,psrr,dip,tc_body
@@ -100,50 +104,31 @@ comma := ,
 
 .PHONY: crossings mismatch ramp1ms descent dipseeds
 
+# $(call sweep,NAME,CONFIG,BENCHES,OPTIONS)
+define sweep
+@mkdir -p build/$(1)
+@status=0; \
+$(SIGNOFF) sim $(2) $(subst $(comma), ,$(3)) $(4) -j $(SWEEP_JOBS) \
+  --out build/$(1)/runs > build/$(1)/sim.txt || status=1; \
+cp build/$(1)/runs/spec/table.md build/$(1)/runs/spec/values.csv build/$(1)/ || status=1; \
+cat build/$(1)/sim.txt; \
+exit $$status
+endef
+
 crossings: netlist layout
-	@mkdir -p build/crossings
-	@status=0; \
-	$(SIGNOFF) sim $(SWEEPS) $(subst $(comma), ,$(CROSSING_BENCHES)) \
-	  --corner $(CROSSINGS) --samples 0 --at range=0,1 -j $(SWEEP_JOBS) \
-	  --out build/crossings/runs > build/crossings/sim.txt || status=1; \
-	$(PYTHON) sweeps/sweep_table.py table build/crossings/sim.txt --rows signoff/geoband.toml \
-	  --config $(SWEEPS) --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) || status=1; \
-	exit $$status
+	$(call sweep,crossings,$(SWEEPS),$(CROSSING_BENCHES),--corner $(CROSSINGS) --samples 0 --at range=0$(comma)1)
 
 mismatch: netlist layout
-	@mkdir -p build/mismatch
-	@status=0; \
-	$(SIGNOFF) sim signoff/geoband.toml op --corner tt --samples 300 \
-	  -j $(SWEEP_JOBS) --out build/mismatch/runs > build/mismatch/sim.txt || status=1; \
-	$(PYTHON) sweeps/sweep_table.py mismatch build/mismatch/runs --rows signoff/geoband.toml \
-	  --bench op --corner tt --samples 300 || status=1; \
-	exit $$status
+	$(call sweep,mismatch,signoff/geoband.toml,op,--corner tt --samples 300)
 
 ramp1ms: netlist layout
-	@mkdir -p build/ramp1ms
-	@status=0; \
-	$(SIGNOFF) sim $(SWEEPS) ramp1ms --corner tt,ss_cold,ff_hot --samples 0 \
-	  --at range=0,1 -j $(SWEEP_JOBS) --out build/ramp1ms/runs > build/ramp1ms/sim.txt || status=1; \
-	$(PYTHON) sweeps/sweep_table.py table build/ramp1ms/sim.txt --rows signoff/geoband.toml \
-	  --config $(SWEEPS) --benches ramp1ms --corners tt,ss_cold,ff_hot || status=1; \
-	exit $$status
+	$(call sweep,ramp1ms,$(SWEEPS),ramp1ms,--corner tt$(comma)ss_cold$(comma)ff_hot --samples 0 --at range=0$(comma)1)
 
-# The slow descent to 1.25 V over 30 seeds at ss_cold. The table is the one
-# signoff sim wrote, copied beside its output.
+# The slow descent to 1.25 V over 30 seeds at ss_cold.
 descent: netlist layout
-	@mkdir -p build/descent
-	@status=0; \
-	$(SIGNOFF) sim $(SWEEPS) descent --corner ss_cold --samples 30 --at range=0,1 \
-	  -j $(SWEEP_JOBS) --out build/descent/runs > build/descent/sim.txt || status=1; \
-	cp build/descent/runs/spec/table.md build/descent/table.md || status=1; \
-	exit $$status
+	$(call sweep,descent,$(SWEEPS),descent,--corner ss_cold --samples 30 --at range=0$(comma)1)
 
 # The dip bench over 30 seeds at ss_cold, where the headroom flag trips in the
-# 1.5 V dip. The table is the one signoff sim wrote, copied beside its output.
+# 1.5 V dip.
 dipseeds: netlist layout
-	@mkdir -p build/dipseeds
-	@status=0; \
-	$(SIGNOFF) sim $(SWEEPS) dip --corner ss_cold --samples 30 --at range=0,1 \
-	  -j $(SWEEP_JOBS) --out build/dipseeds/runs > build/dipseeds/sim.txt || status=1; \
-	cp build/dipseeds/runs/spec/table.md build/dipseeds/table.md || status=1; \
-	exit $$status
+	$(call sweep,dipseeds,$(SWEEPS),dip,--corner ss_cold --samples 30 --at range=0$(comma)1)

@@ -8,7 +8,7 @@ Every bench simulates gb_core as extracted by Magic (capacitance only) from buil
 Targets
 -------
 
-Each target builds the netlists and the core's GDS first, keeps what signoff sim printed and its run folders under build/ (build/crossings, build/mismatch, build/ramp1ms), and then prints its table. sweeps/sweep_table.py judges the figures against the rows of signoff/geoband.toml and its locked include. A target fails when a run fails or its output can't be read. A missed figure is a result and is printed as missed. No wall-clock limit is set, because the benches' own ``minutes`` bound every run.
+Each target builds the netlists and the core's GDS first and keeps what signoff sim printed and its run folders under build/ (build/crossings, build/mismatch, build/ramp1ms, build/descent, build/dipseeds). It then copies the table that signoff sim wrote (table.md) and its row values (values.csv) beside them and prints the output of signoff sim (sim.txt). signoff sim exits non-zero when a row is missed as well as when a run fails, so a target fails in both cases, and table.md says which. A missed row is a result and stays in the record. No wall-clock limit is set, because the benches' own ``minutes`` bound every run. A record of a run quotes its table.md with the command.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Each target builds the netlists and the core's GDS first, keeps what signoff sim
      - ``signoff sim signoff/geoband.toml op --corner tt --samples 300 -j 3``
    * - ``make ramp1ms``
      - ``signoff sim sweeps/sweeps.toml ramp1ms --corner tt,ss_cold,ff_hot --samples 0 --at range=0,1 -j 3``
+   * - ``make descent``
+     - ``signoff sim sweeps/sweeps.toml descent --corner ss_cold --samples 30 --at range=0,1 -j 3``
+   * - ``make dipseeds``
+     - ``signoff sim sweeps/sweeps.toml dip --corner ss_cold --samples 30 --at range=0,1 -j 3``
 
-sweeps/sweeps.toml is a configuration of kind models with no rows. It declares the same cells, drawn core, simulator settings and benches as signoff/geoband.toml, the five crossings below, CI's three corners, and its own ramp1ms bench. It does not include the locked limits, because their rows would come along without the benches that CI runs for them (the model row, for one). The three retyped corners are compared with the locked ones on every table, and the table stops if they differ.
-
-The table shows every figure that a row judges and a fixed list of others per bench, and it counts a run as failed when any of them is not printed. Figures that no row judges are printed as "no row". A row that binds at one corner only (idd at tt, ipd at ff_hot) is still shown at the crossings and marked so. Stretch rows and sampled rows are left out.
-
-Note that signoff sim shows at most 30 figures of a run and counts the rest as "and N more". The startup and dip benches print more than that, so the table reads the remaining figures back from the lines ``name = number`` of the run's own logs (run.log, post.log, command.log) and fails the run unless it finds exactly N of them.
+sweeps/sweeps.toml includes signoff/geoband.toml, so the crossings run CI's own benches and are judged by CI's rows and the locked ones. It adds the five crossings below, the ramp1ms and descent benches, and the rows that only these runs judge (the 1 ms ramp, the descent and the dip bench over 30 seeds). Figures that no row judges are only in sim.txt. ``make check`` reads the file with ``signoff validate``.
 
 Crossings
 ---------
@@ -70,15 +70,17 @@ The crossings run every bench of signoff/geoband.toml except tc and start_seed. 
 Mismatch
 --------
 
-The sigma row (op.vref, sigma over mean at most 2 % at tt) is judged by CI on 30 seeds. ``make mismatch`` runs 300 seeds in each range. The table gives the mean, the sample sigma, their ratio against the row, and the sample furthest from the nominal with its seed. It stops unless its own ratio agrees with the one that signoff wrote to values.csv.
+The sigma row (op.vref, sigma over mean at most 2 % at tt) is judged by CI on 30 seeds. ``make mismatch`` runs 300 seeds in each range and judges them by the same row.
 
 1 ms supply ramp
 ----------------
 
-benches/ramp1ms.sp is the startup bench's circuit with the supply ramped from 0 V to VDD in 1 ms. EN and RANGE follow the supply through their 10 kOhm, as pins driven from the same always-on domain would, and VREF carries the same gate and 2 pF load. The run goes to 1.2 ms. ``gbmeasure.py settle`` times VREF into 1 % of its final value from the end of the ramp (t_ramp1ms_us) and gives its peak after the end of the ramp. The deck also prints the peak over the whole run against the final value (vref_peak_pct), because VREF can overshoot while the supply is still rising. No row judges this case. The rows for the 10 us ramp are 50 us and 1 %.
+benches/ramp1ms.sp is the startup bench's circuit with the supply ramped from 0 V to VDD in 1 ms. EN and RANGE follow the supply through their 10 kOhm, as pins driven from the same always-on domain would, and VREF carries the same gate and 2 pF load. The run goes to 1.2 ms. ``gbmeasure.py settle`` times VREF into 1 % of its final value from the end of the ramp (t_ramp1ms_us) and gives its peak after the end of the ramp. The deck also prints the peak over the whole run against the final value (vref_peak_pct), because VREF can overshoot while the supply is still rising. The project rows ramp1ms and ramp1ms_peak hold the settling time to 50 us and the peak after the ramp to 1 %, as for the 10 us ramp. No row judges vref_peak_pct.
 
 Results
 -------
+
+The results below were printed by the table script that these targets ran then, which read the output of signoff sim and has since been removed. They stay as the record of those runs.
 
 Rerun at 51238b0
 ~~~~~~~~~~~~~~~~

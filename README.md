@@ -51,7 +51,7 @@ make sim
 make check
 ```
 
-`make sim` builds the netlists and the core's layout, then prints VREF and the supply current at tt in both ranges. `make check` runs the unit tests and `signoff run` on each configuration in signoff/ (the whole reference in signoff/geoband.toml, the drawn core alone in signoff/gb_core.toml). CI runs `.ci/run`, which installs pytest and NumPy and then calls `make check`.
+`make sim` builds the netlists and the core's layout, then prints VREF and the supply current at tt in both ranges. `make check` runs the unit tests, reads sweeps/sweeps.toml with `signoff validate`, and runs `signoff run` on each configuration in signoff/ (the whole reference in signoff/geoband.toml, the drawn core alone in signoff/gb_core.toml). CI runs `.ci/run`, which installs pytest and NumPy and then calls `make check`.
 
 ## Tools
 
@@ -85,6 +85,6 @@ The spec check took 6274 s and the whole `.ci/run` 110 minutes of wall time, wit
 | layout/ | the Magic script that draws gb_core (`make layout`) and the script that plots it |
 | benches/ | ngspice testbenches, the measurement code (gbmeasure.py), the command benches |
 | signoff/ | the sign-off configurations (the reference, and the drawn core alone), the locked limits copy and the pending list |
-| sweeps/ | the configuration of the long runs outside CI (make crossings, mismatch, ramp1ms, descent, dipseeds) and the table script of the first three (doc/crossings.rst) |
+| sweeps/ | the configuration of the long runs outside CI (make crossings, ramp1ms, descent, dipseeds), which includes signoff/geoband.toml (doc/crossings.rst) |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | datasheet, design review table, crossings record and design notes |
